@@ -1,0 +1,26 @@
+CORNER ?= typ
+JOBS ?= 8
+
+.PHONY: stage test tables stimulus signoff sim
+
+# MAIN JOB
+stage:
+	signoff sim signoff/stage.toml stage_ramp --corner $(CORNER) -j 1
+
+# TESTS
+test:
+	python3 -m pytest -q
+
+# GENERATED INPUTS
+tables:
+	cd design && python3 mos_tables.py && python3 gate_delays.py
+
+stimulus:
+	python3 benches/stimulus.py
+
+# SIGN-OFF
+signoff:
+	signoff run signoff/stage.toml -j $(JOBS)
+
+sim:
+	signoff sim signoff/stage.toml $(BENCH) --corner $(CORNER) -j 1

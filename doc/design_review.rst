@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who worked concrete cases through it. Each line
+below is a fault they showed, with its failing case, what the design does about it and the run that
+covers it. Lines marked *waiting* name a part that is not built yet (the calibration logic, the model
+or the drawn core); they stay in ``signoff/pending`` until that part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - pn registered on the rising clk edge, the edge on which the calibration launches it, so the
+       stage could take P(k+1) while the logic removes P(k). Nothing held the residue for the next stage.
+     - serious
+     - The decoder registers pn, pn_en and pn_wide on the falling clk edge. clockgen exports phi2e,
+       which falls at the rising clk edge, ahead of phi2.
+     - stage_ramp drives pn from a register clocked on the rising edge and samples the next-stage load
+       on phi2e. The flow constraint on pn as an output is *waiting* for the calibration logic.
+   * - 2
+     - The strobe rose at the sampling instant, so comparator kickback reached the input before the
+       top plates opened (0.5 to 14 mV at the residue).
+     - serious
+     - The strobe rises after phi1 falls (about 1 ns after the falling clk edge at typ).
+     - stage_ramp residue_error_mv, with points above Vref/2 of input. The extracted-core row is
+       *waiting* for the drawn core.
+   * - 3
+     - DAC and shift switches closed at phi2 on the previous code held in the SR latch.
+     - moderate
+     - The SR latches are cleared by a pulse at the sampling edge, before the strobe, and each switch
+       group closes on phi2 and its comparators' ready signals.
+     - stage_ramp, whose points alternate with conversions at the two extreme codes.
+   * - 4
+     - The 3Vref/4 comparators ran a signal pair against a threshold pair 187.5 mV apart, raising the
+       threshold sigma by 35 to 40%.
+     - moderate
+     - Capacitive threshold subtraction ahead of each StrongARM, which then runs one pair at balance.
+     - comparator_threshold, 30 samples through the bench source impedance.
+   * - 5
+     - peak_residue had time for about 25 conversions and read 0.65 Vref on a sample whose peak is
+       0.82 Vref.
+     - serious
+     - Each threshold is bisected to 1 mV with decision-only transients, then the stage converts on
+       both sides of it with the adverse PN sign, for both PN widths.
+     - peak_residue; the measurement test on a 45 mV offset that must read 0.805 Vref.
+   * - 6
+     - The CPU time of a whole-stage conversion was underestimated, and the run exceeded the CI time.
+     - serious
+     - stage_ramp is cut to 40 conversions and the peak search is decision-only. The first netlist was
+       timed before bench sizes were fixed.
+     - The CPU table in the README.
+   * - 7
+     - The calibration used a fixed PN weight, so pn_wide and pn_en = 0 drove g_cal away.
+     - serious
+     - PN weight 0, 256 or 384 from the delayed mode bits; g_cal holds while pn_en = 0, saturates, and
+       restarts when pn_wide changes. The model separates Cpn and Cpn_on.
+     - *waiting*: cal_bench cases that toggle pn_en and pn_wide.
+   * - 8
+     - Skipping updates while R is clipped depends on P, so overload biases g_cal by 0.63%.
+     - serious in use
+     - Skip both signs whenever either could clip.
+     - *waiting*: cal_bench overload case.
+   * - 9
+     - g_cal after 2^23 conversions has 0.078% one-sigma error with ideal averaging, more with a stepped
+       LMS; a truncated 30-bit update moves it by 0.39%.
+     - moderate
+     - 1/n step, per-region mean subtraction and inverse-variance weights, 36 fractional bits or
+       rounding.
+     - *waiting*: gcal row and a 30-seed make target.
+   * - 10
+     - Cpn/Cf mismatch and the D and S steps limit SFDR to 67.7 to 85 dB over ten draws.
+     - moderate (stretch)
+     - A foreground measurement of the D, S and PN steps at power-up serves the stretch row.
+     - *waiting*: sfdr_mismatch stretch row.
+   * - 11
+     - The feedback factor assumed Cin = 0.13 pF and the noise share assumed Cc = 0.3 pF.
+     - moderate
+     - Cin budgeted at 0.3 pF, feedback factor 0.26, Cc near 1 pF, gm1 about 0.9 mS a side.
+     - ota_loop. The .noise estimate is *waiting* for the model bench.
+   * - 12
+     - Phase margin designed at exactly 60 deg leaves nothing for extraction and the MIM corners.
+     - moderate
+     - 65 deg on the schematic with estimated wiring at the worst corner.
+     - ota_loop at every corner. The extracted row is *waiting* for the drawn core.
+   * - 13
+     - The next stage's plain NMOS switch has almost no drive at a 0.8 V residue at slow_cold.
+     - moderate
+     - The next-stage load in every bench is sampled by the bootstrapped switch cell.
+     - ota_loop and stage_ramp.
+   * - 14
+     - settle_us was read against the end of the same transient, and a start-up branch that never turns
+       off passed.
+     - moderate
+     - 20 us after full supply, final value from .op with .nodeset, start-up branch current printed,
+       slow-ramp case added.
+     - bias_startup; the planted fault that disconnects the start-up branch.
+   * - 15
+     - A comparator that never flips gives a zero sigma and passes.
+     - moderate
+     - A search that ends at a bound prints nan, which fails the row.
+     - comparator_threshold and peak_residue.
+   * - 16
+     - Dout wraps to the opposite sign at +Vref and beyond.
+     - moderate
+     - Dout saturates at -2048 and +2047 with an overrange flag.
+     - *waiting*: cal_bench cases at +-Vref and +-1.3 Vref.
+   * - 17
+     - The bootstrapped gate reaches about 2.1 V at fast_cold and nothing checks device voltages.
+     - moderate
+     - Every terminal pair of every bootstrap device is held within 1.32 V.
+     - bootstrap_stress with the project's own goal at 1.32 V.

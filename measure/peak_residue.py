@@ -1,0 +1,54 @@
+"""Thresholds and peak residue of the peak_residue bench, from the records it wrote."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure.stage_ramp import FAILED, logic
+from measure.transfer import MeasurementError, peak_residue_vref, read_records
+
+THRESHOLD_NAMES = ("m3", "m1", "p1", "p3")
+
+
+def evaluate(thresholds, conversions, vdd):
+    """Threshold errors in mV (nan where the search ended at a bound) and the peak for each PN width."""
+    figures = {}
+    found = {}
+    if sorted(thresholds["comparator"].astype(int)) != [0, 1, 2, 3]:
+        raise MeasurementError("the threshold record must hold each comparator once")
+    for comparator, error in zip(thresholds["comparator"].astype(int), thresholds["error_mv"]):
+        found[comparator] = error != FAILED
+        figures[f"threshold_{THRESHOLD_NAMES[comparator]}_mv"] = error if found[comparator] else float("nan")
+
+    if any(np.any(conversions[name] == FAILED) for name in ("vin", "residue", "reference", "pn")):
+        raise MeasurementError("a conversion measurement failed in the deck (value 999)")
+    logic(conversions["pn"], vdd)
+    for width, name in ((0, "peak_residue_vref"), (1, "peak_residue_wide_vref")):
+        chosen = conversions["width"] == width
+        comparators = set(conversions["comparator"][chosen].astype(int))
+        if not all(found.values()) or comparators != {0, 1, 2, 3}:
+            figures[name] = float("nan")
+            continue
+        figures[name] = peak_residue_vref(conversions["residue"][chosen], conversions["reference"][chosen])
+    return figures
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        thresholds = read_records(folder / "thresholds.txt", ("comparator", "error_mv"))
+        conversions = read_records(folder / "conversions.txt", ("comparator", "width", "vin", "residue", "reference", "pn"))
+        figures = evaluate(thresholds, conversions, vdd)
+    except MeasurementError as error:
+        sys.exit(f"peak_residue: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

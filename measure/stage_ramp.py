@@ -1,0 +1,55 @@
+"""Code error and residue error of the stage_ramp bench, from the conversions it wrote."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure.transfer import MeasurementError, code_error_lsb, decode, ideal_residue, read_records, residue_error_mv
+
+COLUMNS = ("conversion", "vin", "residue", "reference", "t0", "t1", "t2", "t3", "pn")
+FAILED = 999
+PN_WEIGHT = 256
+
+
+def logic(levels, vdd):
+    """Logic levels to bits, refusing any level between 20% and 80% of vdd."""
+    levels = np.asarray(levels, dtype=float)
+    undecided = np.abs(levels - vdd / 2) < 0.3 * vdd
+    if np.any(undecided):
+        raise MeasurementError(f"logic levels near mid-rail: {levels[undecided]}")
+    return (levels > vdd / 2).astype(int)
+
+
+def evaluate(records, vdd, pn_weight=PN_WEIGHT):
+    """Figures of a record; the transfer is taken against the reference at the stage's pins."""
+    if any(np.any(values == FAILED) for values in records.values()):
+        raise MeasurementError("a measurement failed in the deck (value 999)")
+    bits = [logic(records[name], vdd) for name in ("t0", "t1", "t2", "t3")]
+    codes = [decode(column) for column in zip(*bits)]
+    dac = np.array([code[0] for code in codes])
+    shift = np.array([code[1] for code in codes])
+    pn = 2 * logic(records["pn"], vdd) - 1
+    vref = records["reference"]
+    ideal = ideal_residue(records["vin"], dac, shift, pn, pn_weight / 2048, vref)
+    residue_error, gain = residue_error_mv(records["residue"], ideal)
+    code_error = code_error_lsb(records["vin"], records["residue"], dac, shift, pn, pn_weight, vref)
+    return {"code_error_lsb": code_error, "residue_error_mv": residue_error, "stage_gain": gain}
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        figures = evaluate(read_records(folder / "conversions.txt", COLUMNS), vdd)
+    except MeasurementError as error:
+        sys.exit(f"stage_ramp: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

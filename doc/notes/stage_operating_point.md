@@ -1,0 +1,9 @@
+# Whole-stage operating point
+
+**What failed.** The first stage_ramp runs stopped before their transient: gmin stepping, source stepping and the transient operating point all failed.
+
+**Cause.** Two groups of nodes have no DC path in the track phase, where the benches start. The comparator gates hold the threshold-subtracted charge on their capacitors, and the CMFB control node of the OTA sits between sense and refresh capacitors. With the comparators removed the operating point converged, and later, with the final bias cell, it also needed the core removed.
+
+**Fix.**
+- The stage benches start the comparator gates and both outputs at vcm with `.ic`. ngspice holds those nodes only while it solves the operating point and frees them in the transient.
+- The control node still starts wherever the solver leaves it. The refresh capacitors went from 125 fF to 0.5 pF (eight sense capacitors), so each track phase removes most of the common-mode error, and the benches convert three times before the first measured conversion. Before the outputs were held, the output common mode at typ went 28 mV, 0.40 V, 0.57 V over the first three track phases.
