@@ -1,6 +1,5 @@
 """Thresholds and peak residue of the peak_residue bench, from the records it wrote."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.stage_ramp import FAILED, logic
-from measure.transfer import MeasurementError, peak_residue_vref, read_records
+from measure.transfer import MeasurementError, peak_residue_vref, read_records, run_post
 
 THRESHOLD_NAMES = ("m3", "m1", "p1", "p3")
 
@@ -37,17 +36,14 @@ def evaluate(thresholds, conversions, vdd):
     return figures
 
 
+def compute(folder, vdd):
+    thresholds = read_records(folder / "thresholds.txt", ("comparator", "error_mv"))
+    conversions = read_records(folder / "conversions.txt", ("comparator", "width", "vin", "residue", "reference", "pn"))
+    return evaluate(thresholds, conversions, vdd)
+
+
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    try:
-        thresholds = read_records(folder / "thresholds.txt", ("comparator", "error_mv"))
-        conversions = read_records(folder / "conversions.txt", ("comparator", "width", "vin", "residue", "reference", "pn"))
-        figures = evaluate(thresholds, conversions, vdd)
-    except MeasurementError as error:
-        sys.exit(f"peak_residue: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    run_post("peak_residue", compute)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 """Code error and residue error of the stage_ramp bench, from the conversions it wrote."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -8,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.transfer import MeasurementError, code_error_lsb, decode, ideal_residue, read_records, residue_error_mv
+from measure.transfer import MeasurementError, code_error_lsb, decode, ideal_residue, read_records, residue_error_mv, run_post
 
 COLUMNS = ("conversion", "vin", "residue", "reference", "t0", "t1", "t2", "t3", "pn")
 FAILED = 999
@@ -41,14 +40,7 @@ def evaluate(records, vdd, pn_weight=PN_WEIGHT):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    try:
-        figures = evaluate(read_records(folder / "conversions.txt", COLUMNS), vdd)
-    except MeasurementError as error:
-        sys.exit(f"stage_ramp: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    run_post("stage_ramp", lambda folder, vdd: evaluate(read_records(folder / "conversions.txt", COLUMNS), vdd))
 
 
 if __name__ == "__main__":

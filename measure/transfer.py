@@ -1,6 +1,9 @@
 """Residue error, code error and peak residue of the shifted 1.5-bit stage."""
 
 import math
+import os
+import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -119,3 +122,15 @@ def read_records(path, columns):
     if not rows:
         raise MeasurementError(f"{path} has a header and no rows")
     return {name: np.array([row[index] for row in rows]) for index, name in enumerate(columns)}
+
+
+# POST SCRIPTS
+def run_post(bench, compute):
+    """Print the figures of compute(folder, vdd) for a bench run, or exit non-zero with the reason."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = compute(folder, float(os.environ["SIGNOFF_VDD"]))
+    except (MeasurementError, KeyError, ValueError) as error:
+        sys.exit(f"{bench}: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

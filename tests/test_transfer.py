@@ -234,3 +234,19 @@ def test_stage_ramp_refuses_a_failed_measurement_and_a_mid_rail_bit():
         evaluate(records, vdd)
     with pytest.raises(MeasurementError):
         logic([0.0, 0.6, 1.2], vdd)
+
+
+def test_post_script_fails_on_a_missing_record_or_supply(tmp_path, monkeypatch, capsys):
+    from measure.stage_ramp import COLUMNS
+    from measure.transfer import run_post
+
+    compute = lambda folder, vdd: evaluate(read_records(folder / "conversions.txt", COLUMNS), vdd)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(SystemExit) as stop:
+        run_post("stage_ramp", compute)
+    assert "stage_ramp" in str(stop.value.code)
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(SystemExit):
+        run_post("stage_ramp", lambda folder, vdd: {"x": 1.0})
+    assert capsys.readouterr().out == ""

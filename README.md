@@ -22,7 +22,26 @@ Vref is 0.5 V (1 Vpp differential), VCM 0.6 V, the supply 1.08 to 1.32 V and the
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistors with estimated wiring), from `signoff sim signoff/stage.toml BENCH` runs of the committed netlist at each corner or sample named; none is from an extracted layout or the model yet. The worst case over the corners is shown.
+
+| row | limit | worst figure | where | run |
+|---|---|---|---|---|
+| function_typ: code error, ideal backend with D_comp and PN removed | 2 LSB | 0.31 LSB | typ | stage_ramp, typ |
+| function: the same at every corner | 2 LSB | 0.58 LSB | slow_cold | stage_ramp, four corners |
+| residue_error: against the ideal shifted transfer after a fitted gain | 0.5 mV | 0.19 mV | slow_cold | stage_ramp, four corners (schematic; the row asks for the extracted core) |
+| power at 10 MS/s, bench clock and reference excluded | 2.5 mW | 0.56 mW | typ | stage_ramp, typ |
+| peak_residue with Vref/8 PN | 0.8 Vref | 0.643 Vref | typ, 2 of 20 samples | peak_residue, samples 1 and 2 |
+| pn_wide_peak with 3Vref/16 PN (stretch) | 1.0 Vref | 0.705 Vref | typ, 2 of 20 samples | peak_residue, samples 1 and 2 |
+| threshold sigma, -3Vref/4, -Vref/4, +Vref/4, +3Vref/4 | 10 mV | 4.57, 4.58, 4.40, 4.65 mV | typ, 30 samples | comparator_threshold |
+| phase_margin, amplify-phase loop with next-stage load | 60 deg | 78.8 deg | slow_cold | ota_loop, four corners (schematic; the row asks for the extracted core) |
+| cm_phase_margin | 45 deg | 74.9 deg | fast_cold | ota_loop, four corners |
+| startup_time, 1 us and 100 us supply ramps | 5 us | 0.86 us | slow_hot | bias_startup, four corners |
+| startup_current | 2 uA | 14.0 uA | slow_cold | bias_startup, four corners |
+| bootstrap_stress, the project's own row | 1.32 V | 1.3525 V, not met | fast_cold | bootstrap_stress, fast_cold |
+| sndr, gcal, model_gain | | not built | | the model and the calibration logic come later |
+| logic bench, reset and flow rows | | not built | | |
+
+At typ the stage's fitted residue gain is 1.0002 and the residue error is 0.043 mV. The transfer is taken against the reference at the stage's pins, because the ladder's 62.5 uA drops 0.3 mV in each 5 ohm bench reference lead; against the bench's ideal 0.5 V the same run reads 1.2 mV.
 
 ## Use
 
@@ -40,7 +59,18 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Python 3 with
 
 ## CPU time
 
-CPU_TABLE
+A whole-stage conversion costs about 31 s of CPU (19 conversions of stage_ramp in 9 min 57 s at typ, one thread, with other runs on the machine), against 8 to 15 s in the plan. The netlist holds about 900 PSP devices, and nearly every time point falls in the 5 ns after a clock edge. We cut conversions, not samples or corners: stage_ramp converts 16 points after 3 warm-up conversions in place of 40, and peak_residue bisects each threshold over +-16 mV in 5 steps and converts each on its adverse side only.
+
+| bench | runs in CI | CPU a run | CPU in CI | plan |
+|---|---|---|---|---|
+| stage_ramp | 4 corners | 10 min | 40 min | 32 min |
+| peak_residue | 20 samples at typ | about 16 min (31 cycles) | about 320 min | 40 min |
+| comparator_threshold | 30 samples at typ | 34 to 43 s | 21 min | 10 min |
+| ota_loop | 4 corners | 8 to 12 s | 1 min | 2 min |
+| bias_startup | 4 corners, and 4 more for each of two faults | 22 to 29 s | 6 min | 4 min |
+| bootstrap_stress | 4 corners | 55 to 73 s | 5 min | 2 min |
+
+The run as built takes about 390 CPU minutes, over the plan's 165 for the complete run, and peak_residue is most of it. On 8 cores CI takes about an hour.
 
 ## Design
 
