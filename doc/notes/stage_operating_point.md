@@ -6,4 +6,5 @@
 
 **Fix.**
 - The stage benches start the comparator gates and both outputs at vcm with `.ic`. ngspice holds those nodes only while it solves the operating point and frees them in the transient.
+- At fast_cold that was not enough. The CMFB control node now starts at mid-supply with `.ic` too, and the bias core gets a `.nodeset` near its running state; with either one the fast_cold operating point converged.
 - The control node still starts wherever the solver leaves it. The refresh capacitors went from 125 fF to 0.5 pF (eight sense capacitors), so each track phase removes most of the common-mode error, and the benches convert three times before the first measured conversion. Before the outputs were held, the output common mode at typ went 28 mV, 0.40 V, 0.57 V over the first three track phases.
