@@ -9,6 +9,7 @@ stage:
 
 # TESTS
 test:
+	python3 -c "import pytest, numpy" 2>/dev/null || python3 -m pip install -q pytest numpy
 	python3 -m pytest -q
 
 # GENERATED INPUTS

@@ -22,14 +22,14 @@ Vref is 0.5 V (1 Vpp differential), VCM 0.6 V, the supply 1.08 to 1.32 V and the
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wiring), from `signoff sim signoff/stage.toml BENCH` runs of the committed netlist at each corner or sample named; none is from an extracted layout or the model yet. The worst case over the corners is shown.
+Every figure below is from the schematic (transistors with estimated wiring), from the `signoff run signoff/stage.toml` of this netlist (stage_ramp, peak_residue) or from `signoff sim signoff/stage.toml BENCH` runs at each corner or sample named; none is from an extracted layout or the model yet. The worst case over the corners is shown.
 
 | row | limit | worst figure | where | run |
 |---|---|---|---|---|
-| function_typ: code error, ideal backend with D_comp and PN removed | 2 LSB | 0.31 LSB | typ | stage_ramp, typ |
-| function: the same at every corner | 2 LSB | 0.58 LSB | slow_cold | stage_ramp, four corners |
-| residue_error: against the ideal shifted transfer after a fitted gain | 0.5 mV | 0.19 mV | slow_cold | stage_ramp, four corners (schematic; the row asks for the extracted core) |
-| power at 10 MS/s, bench clock and reference excluded | 2.5 mW | 0.56 mW | typ | stage_ramp, typ |
+| function_typ: code error, ideal backend with D_comp and PN removed | 2 LSB | 0.31 LSB | typ | stage_ramp, typ, signoff run |
+| function: the same at every corner | 2 LSB | 0.58 LSB | slow_cold | stage_ramp, four corners, signoff run |
+| residue_error: against the ideal shifted transfer after a fitted gain | 0.5 mV | 0.22 mV | slow_cold | stage_ramp, four corners, signoff run (schematic; the row asks for the extracted core) |
+| power at 10 MS/s, bench clock and reference excluded | 2.5 mW | 0.56 mW | typ | stage_ramp, typ, signoff run |
 | peak_residue with Vref/8 PN | 0.8 Vref | 0.643 Vref | typ, 2 of 20 samples | peak_residue, samples 1 and 2 |
 | pn_wide_peak with 3Vref/16 PN (stretch) | 1.0 Vref | 0.705 Vref | typ, 2 of 20 samples | peak_residue, samples 1 and 2 |
 | threshold sigma, -3Vref/4, -Vref/4, +Vref/4, +3Vref/4 | 10 mV | 4.57, 4.58, 4.40, 4.65 mV | typ, 30 samples | comparator_threshold |
@@ -41,7 +41,22 @@ Every figure below is from the schematic (transistors with estimated wiring), fr
 | sndr, gcal, model_gain | | not built | | the model and the calibration logic come later |
 | logic bench, reset and flow rows | | not built | | |
 
-At typ the stage's fitted residue gain is 1.0002 and the residue error is 0.043 mV. The transfer is taken against the reference at the stage's pins, because the ladder's 62.5 uA drops 0.3 mV in each 5 ohm bench reference lead; against the bench's ideal 0.5 V the same run reads 1.2 mV.
+At typ the stage's fitted residue gain is 1.0002 and the residue error is 0.043 mV. The transfer is taken against the reference at the stage's pins, because the ladder's 62.5 uA drops 0.3 mV in each 5 ohm bench reference lead; against the bench's ideal 0.5 V the same run reads 1.2 mV. The plot shows that run's 16 residues on the ideal shifted transfer (schematic, stage_ramp at typ in the signoff run, drawn by `doc/plot_transfer.py`).
+
+![Measured residues on the ideal shifted transfer, stage_ramp at typ, schematic](doc/residue_transfer.png)
+
+## Ports
+
+| port | direction | level | function |
+|---|---|---|---|
+| vinp, vinn | in | vcm +- Vref/2 | differential input, sampled at the falling clk edge |
+| clk | in | 0 / vdd | 10 MHz; high is the track phase |
+| vrefp, vrefn, vcm | in | 0.85, 0.35, 0.6 V | bench reference; the ladder draws 62.5 uA |
+| pn, pn_en, pn_wide | in | logic | PN bit, PN on, 3Vref/16 mode; registered at the falling clk edge, launched by the calibration on the rising edge |
+| voutp, voutn | out | vcm +- 0.16 V | residue, held until phi2e falls |
+| phi2e | out | logic | the next stage samples the residue on its falling edge, at the rising clk edge |
+| t0, t1, t2, t3 | out | logic | comparator thermometer (-3Vref/4, -Vref/4, +Vref/4, +3Vref/4), cleared at the sampling edge and valid from the decision to the next sampling edge |
+| vdd, vss | supply | 1.08 to 1.32 V | |
 
 ## Use
 
