@@ -44,10 +44,11 @@ rnext_top_p next_top next_top_p 200
 rnext_top_n next_top next_top_n 200
 
 * START
-* The comparator gates and the CMFB control node hold charge with no DC path in the track phase,
-* and the operating point does not converge with them free. The gates and the outputs start at vcm
-* and the control node at mid-supply; ngspice holds them only during the operating point. The bias
-* gets a guess near its running state. The warm-up conversions let the CMFB settle before the first
+* The comparator gates, the CMFB control node and the boost capacitors of the input switches hold
+* charge with no DC path in the track phase, and the operating point does not converge with them
+* free. The gates and the outputs start at vcm, the control node at mid-supply and the boosted
+* plates at vcm plus 0.86 vdd; ngspice holds them only during the operating point. The bias gets a
+* guess near its running state. The warm-up conversions let the CMFB settle before the first
 * measured one.
 .ic v(xstage.xcompare0.gate_p)={vcm} v(xstage.xcompare0.gate_n)={vcm}
 .ic v(xstage.xcompare1.gate_p)={vcm} v(xstage.xcompare1.gate_n)={vcm}
@@ -56,3 +57,4 @@ rnext_top_n next_top next_top_n 200
 .ic v(voutp)={vcm} v(voutn)={vcm}
 .ic v(xstage.xcore.xamplifier.control)={vdd/2}
 .nodeset v(xstage.xbias.nbias)=0.35 v(xstage.xbias.pbias)={vdd-0.55} v(xstage.xbias.startup)=0
+.ic v(xstage.xsample_p.top)={vcm+0.86*vdd} v(xstage.xsample_n.top)={vcm+0.86*vdd}

@@ -30,7 +30,7 @@ Every figure below is from the schematic (transistors with estimated wiring), fr
 | function: the same at every corner | 2 LSB | 0.58 LSB | slow_cold | stage_ramp, four corners, signoff run |
 | residue_error: against the ideal shifted transfer after a fitted gain | 0.5 mV | 0.22 mV | slow_cold | stage_ramp, four corners, signoff run (schematic; the row asks for the extracted core) |
 | power at 10 MS/s, bench clock and reference excluded | 2.5 mW | 0.56 mW | typ | stage_ramp, typ, signoff run |
-| peak_residue with Vref/8 PN | 0.8 Vref | 0.643 Vref | typ, 2 of 20 samples | peak_residue, samples 1 and 2 |
+| peak_residue with Vref/8 PN | 0.8 Vref | 0.657 Vref | typ, 10 of 20 samples | peak_residue, samples 1 to 7 and 10 to 12 of an interrupted signoff run |
 | pn_wide_peak with 3Vref/16 PN (stretch) | 1.0 Vref | 0.705 Vref | typ, 2 of 20 samples | peak_residue, samples 1 and 2 |
 | threshold sigma, -3Vref/4, -Vref/4, +Vref/4, +3Vref/4 | 10 mV | 4.57, 4.58, 4.40, 4.65 mV | typ, 30 samples | comparator_threshold |
 | phase_margin, amplify-phase loop with next-stage load | 60 deg | 78.8 deg | slow_cold | ota_loop, four corners (schematic; the row asks for the extracted core) |
@@ -41,7 +41,7 @@ Every figure below is from the schematic (transistors with estimated wiring), fr
 | sndr, gcal, model_gain | | not built | | the model and the calibration logic come later |
 | logic bench, reset and flow rows | | not built | | |
 
-At typ the stage's fitted residue gain is 1.0002 and the residue error is 0.043 mV. The transfer is taken against the reference at the stage's pins, because the ladder's 62.5 uA drops 0.3 mV in each 5 ohm bench reference lead; against the bench's ideal 0.5 V the same run reads 1.2 mV. The plot shows that run's 16 residues on the ideal shifted transfer (schematic, stage_ramp at typ in the signoff run, drawn by `doc/plot_transfer.py`).
+At typ the stage's fitted residue gain is 1.0002 and the residue error is 0.043 mV. The transfer is taken against the reference at the stage's pins, because the ladder's 62.5 uA drops 0.3 mV in each 5 ohm bench reference lead; against the bench's ideal 0.5 V the same run reads 1.2 mV. The plot shows that run's 16 residues on the ideal shifted transfer (schematic, stage_ramp at typ in the signoff run, drawn by `doc/plot_transfer.py`, which needs matplotlib).
 
 ![Measured residues on the ideal shifted transfer, stage_ramp at typ, schematic](doc/residue_transfer.png)
 
@@ -78,8 +78,8 @@ A whole-stage conversion costs about 31 s of CPU (19 conversions of stage_ramp i
 
 | bench | runs in CI | CPU a run | CPU in CI | plan |
 |---|---|---|---|---|
-| stage_ramp | 4 corners | 10 min | 40 min | 32 min |
-| peak_residue | 20 samples at typ | about 16 min (31 cycles) | about 320 min | 40 min |
+| stage_ramp | 4 corners | 9 to 10 min (543 to 599 s in the signoff run) | 38 min | 32 min |
+| peak_residue | 20 samples at typ | 16 to 17 min (31 cycles) | about 330 min | 40 min |
 | comparator_threshold | 30 samples at typ | 34 to 43 s | 21 min | 10 min |
 | ota_loop | 4 corners | 8 to 12 s | 1 min | 2 min |
 | bias_startup | 4 corners, and 4 more for each of two faults | 22 to 29 s | 6 min | 4 min |
