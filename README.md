@@ -22,26 +22,28 @@ Vref is 0.5 V (1 Vpp differential), VCM 0.6 V, the supply 1.08 to 1.32 V and the
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wiring), from the `signoff run signoff/stage.toml` of this netlist (stage_ramp, peak_residue) or from `signoff sim signoff/stage.toml BENCH` runs at each corner or sample named; none is from an extracted layout or the model yet. The worst case over the corners is shown.
+Every figure below is from the schematic (transistors with estimated wiring) and from one `signoff run signoff/stage.toml` of this netlist in a fresh clone (`.ci/run`, 57 minutes on 8 cores, verdict SIGNOFF OPEN); none is from an extracted layout or the model yet. The worst case over the corners or samples is shown.
 
-| row | limit | worst figure | where | run |
+| row | limit | worst figure | where | bench |
 |---|---|---|---|---|
-| function_typ: code error, ideal backend with D_comp and PN removed | 2 LSB | 0.31 LSB | typ | stage_ramp, typ, signoff run |
-| function: the same at every corner | 2 LSB | 0.58 LSB | slow_cold | stage_ramp, four corners, signoff run |
-| residue_error: against the ideal shifted transfer after a fitted gain | 0.5 mV | 0.22 mV | slow_cold | stage_ramp, four corners, signoff run (schematic; the row asks for the extracted core) |
-| power at 10 MS/s, bench clock and reference excluded | 2.5 mW | 0.56 mW | typ | stage_ramp, typ, signoff run |
-| peak_residue with Vref/8 PN | 0.8 Vref | 0.657 Vref | typ, 10 of 20 samples | peak_residue, samples 1 to 7 and 10 to 12 of an interrupted signoff run |
-| pn_wide_peak with 3Vref/16 PN (stretch) | 1.0 Vref | 0.705 Vref | typ, 2 of 20 samples | peak_residue, samples 1 and 2 |
+| function_typ: code error, ideal backend with D_comp and PN removed | 2 LSB | 0.31 LSB | typ | stage_ramp |
+| function: the same at every corner | 2 LSB | 0.58 LSB | slow_cold | stage_ramp, four corners |
+| residue_error: against the ideal shifted transfer after a fitted gain | 0.5 mV | 0.22 mV | slow_cold | stage_ramp, four corners (schematic; the row asks for the extracted core) |
+| power at 10 MS/s, bench clock and reference excluded | 2.5 mW | 0.56 mW | typ | stage_ramp |
+| peak_residue with Vref/8 PN | 0.8 Vref | 0.669 Vref | typ, sample 16 of 20 | peak_residue |
+| pn_wide_peak with 3Vref/16 PN (stretch) | 1.0 Vref | 0.731 Vref | typ, sample 16 of 20 | peak_residue |
 | threshold sigma, -3Vref/4, -Vref/4, +Vref/4, +3Vref/4 | 10 mV | 4.57, 4.58, 4.40, 4.65 mV | typ, 30 samples | comparator_threshold |
 | phase_margin, amplify-phase loop with next-stage load | 60 deg | 78.8 deg | slow_cold | ota_loop, four corners (schematic; the row asks for the extracted core) |
 | cm_phase_margin | 45 deg | 74.9 deg | fast_cold | ota_loop, four corners |
 | startup_time, 1 us and 100 us supply ramps | 5 us | 0.86 us | slow_hot | bias_startup, four corners |
 | startup_current | 2 uA | 14.0 uA | slow_cold | bias_startup, four corners |
-| bootstrap_stress, the project's own row | 1.32 V | 1.3525 V, not met | fast_cold | bootstrap_stress, fast_cold |
+| bootstrap_stress, the project's own row | 1.32 V | 1.3525 V, not met | fast_cold | bootstrap_stress, four corners |
 | sndr, gcal, model_gain | | not built | | the model and the calibration logic come later |
 | logic bench, reset and flow rows | | not built | | |
 
-At typ the stage's fitted residue gain is 1.0002 and the residue error is 0.043 mV. The transfer is taken against the reference at the stage's pins, because the ladder's 62.5 uA drops 0.3 mV in each 5 ohm bench reference lead; against the bench's ideal 0.5 V the same run reads 1.2 mV. The plot shows that run's 16 residues on the ideal shifted transfer (schematic, stage_ramp at typ in the signoff run, drawn by `doc/plot_transfer.py`, which needs matplotlib).
+Both planted start-up faults were caught in the same run.
+
+At typ the stage's fitted residue gain is 1.0002 and the residue error is 0.043 mV. The transfer is taken against the reference at the stage's pins, because the ladder's 62.5 uA drops 0.3 mV in each 5 ohm bench reference lead; against the bench's ideal 0.5 V an earlier typ run of the same netlist read 1.2 mV. The plot shows that run's 16 residues on the ideal shifted transfer (schematic, stage_ramp at typ in the signoff run, drawn by `doc/plot_transfer.py`, which needs matplotlib).
 
 ![Measured residues on the ideal shifted transfer, stage_ramp at typ, schematic](doc/residue_transfer.png)
 
@@ -78,14 +80,14 @@ A whole-stage conversion costs about 31 s of CPU (19 conversions of stage_ramp i
 
 | bench | runs in CI | CPU a run | CPU in CI | plan |
 |---|---|---|---|---|
-| stage_ramp | 4 corners | 9 to 10 min (543 to 599 s in the signoff run) | 38 min | 32 min |
+| stage_ramp | 4 corners | 9 to 10 min | 38 min | 32 min |
 | peak_residue | 20 samples at typ | 16 to 17 min (31 cycles) | about 330 min | 40 min |
 | comparator_threshold | 30 samples at typ | 34 to 43 s | 21 min | 10 min |
 | ota_loop | 4 corners | 8 to 12 s | 1 min | 2 min |
 | bias_startup | 4 corners, and 4 more for each of two faults | 22 to 29 s | 6 min | 4 min |
 | bootstrap_stress | 4 corners | 55 to 73 s | 5 min | 2 min |
 
-The run as built takes about 390 CPU minutes, over the plan's 165 for the complete run, and peak_residue is most of it. On 8 cores CI takes about an hour.
+The run as built takes about 390 CPU minutes, over the plan's 165 for the complete run, and peak_residue is most of it. On 8 cores `.ci/run` took 57 minutes; on 2 cores it would run past CI's 120-minute limit, so the next step is a cheaper conversion or threshold search.
 
 ## Design
 
