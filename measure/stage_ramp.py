@@ -39,8 +39,12 @@ def evaluate(records, vdd, pn_weight=PN_WEIGHT):
     return {"code_error_lsb": code_error, "residue_error_mv": residue_error, "stage_gain": gain}
 
 
+def compute(folder, vdd):
+    return evaluate(read_records(folder / "conversions.txt", COLUMNS), vdd)
+
+
 def main():
-    run_post("stage_ramp", lambda folder, vdd: evaluate(read_records(folder / "conversions.txt", COLUMNS), vdd))
+    run_post("stage_ramp", compute)
 
 
 if __name__ == "__main__":

@@ -237,10 +237,9 @@ def test_stage_ramp_refuses_a_failed_measurement_and_a_mid_rail_bit():
 
 
 def test_post_script_fails_on_a_missing_record_or_supply(tmp_path, monkeypatch, capsys):
-    from measure.stage_ramp import COLUMNS
+    from measure.stage_ramp import compute
     from measure.transfer import run_post
 
-    compute = lambda folder, vdd: evaluate(read_records(folder / "conversions.txt", COLUMNS), vdd)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     with pytest.raises(SystemExit) as stop:
