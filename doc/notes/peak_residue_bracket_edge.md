@@ -1,6 +1,6 @@
 # Peak-residue conversions at the bracket edge
 
-**What failed.** In a two-sample peak_residue run at typ, four of the 16 conversions landed in the neighbouring region. For example, sample 1 converted at -0.129 V, the upper edge of the -Vref/4 bracket, and read +0.149 V where about -0.35 V was expected, so the adverse residue was never measured there.
+**What failed.** In a two-sample peak_residue run at typ, two of the 16 conversions (one in each sample, both in the wide-PN pass) landed in the neighbouring region. For example, sample 1 converted at -0.129 V, the upper edge of the -Vref/4 bracket, and read +0.149 V where about -0.35 V was expected, so the adverse residue was never measured there.
 
 **Cause.** The search brackets each threshold to 1 mV. A decision taken exactly at a bracket edge moved with the previous cycle's input by about a millivolt, so the same input fell on the other side in a later cycle.
 
