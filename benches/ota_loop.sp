@@ -143,29 +143,16 @@ foreach hold lsum_p lsum_n lcontrol lboost_p lboost_n
   alter @$hold[inductance] = 1e12
 end
 
-* SUPPLY CURRENT
+* OPERATING POINT
+* An operating point can settle with the outputs near a rail and the CMFB control at the other, where
+* the AC runs still give a plausible margin. Every figure is printed as nan unless the outputs sit within
+* 50 mV of vcm, vcmi within 30 mV of vcm/2, both summing nodes on vcmi and the OTA amplifies in place.
 op
 let iota_supply_ua = 1e6 * i(vsense_core)
 let output_cm_mv = 1e3 * (0.5 * (v(outp) + v(outn)) - v(vcm))
-
-* OPEN-LOOP DC GAIN OVER THE SWING
-* The summing nodes are swept differentially through the hold inductors, which are shorts at DC.
-* The gain is taken where each output stays within 0.2 V of its common mode. A sweep point whose
-* summing nodes did not settle onto the swept level is left out; the first point can miss it.
-dc vdifference_p -60u 60u 0.25u
-let output_dm = v(outp) - v(outn)
-let input_dm = v(sump) - v(sumn)
-let gain_dm = abs(deriv(output_dm) / deriv(input_dm))
-let input_set = v(sum_level_p) - v(sum_level_n)
-let settled = abs(input_dm - input_set) lt 1e-7
-let inside = (abs(output_dm) le 0.4) * settled
-let gain_inside = gain_dm * inside + 1e12 * (1 - inside)
-let swing_reached = vecmax(abs(output_dm)) ge 0.4
-let dc_gain_swing_db = db(vecmin(gain_inside))
-set swing_value = "nan"
-if swing_reached
-  set swing_value = "$&dc_gain_swing_db"
-end
+let vcmi_error_mv = 1e3 * (v(vcmi) - 0.5 * v(vcm))
+let summing_error_mv = 1e3 * max(abs(v(sump) - v(vcmi)), abs(v(sumn) - v(vcmi)))
+let level_working = (abs(output_cm_mv) lt 50) & (abs(vcmi_error_mv) lt 30) & (summing_error_mv lt 1)
 
 * DIFFERENTIAL LOOP
 alter vinject_dm ac = 1
@@ -242,6 +229,44 @@ set gain_value = "$&dc_gain_db"
 set feedback_value = "$&feedback_factor"
 alter idm ac = 0
 
+* OPEN-LOOP DC GAIN OVER THE SWING
+* The summing nodes are swept differentially through the hold inductors, which are shorts at DC.
+* The gain is taken where each output stays within 0.2 V of its common mode. The first span is three
+* times what the small-signal gain needs, and it widens fourfold until both ends of the swing are reached,
+* so a low gain is measured rather than lost. A sweep point whose summing nodes did not settle onto the
+* swept level is left out; the first point can miss it.
+let gain_low = ota_low[0]
+let half_span = 0.6 / gain_low
+set span_1 = "$&half_span"
+let half_span = 4 * half_span
+set span_2 = "$&half_span"
+let half_span = 4 * half_span
+set span_3 = "$&half_span"
+let half_span = 4 * half_span
+set span_4 = "$&half_span"
+let swing_reached = 0
+foreach half $span_1 $span_2 $span_3 $span_4
+  let sweep_step = $half / 200
+  dc vdifference_p -$half $half $&sweep_step
+  let output_dm = v(outp) - v(outn)
+  let swing_reached = (vecmax(output_dm) ge 0.4) & (vecmin(output_dm) le -0.4)
+  if swing_reached
+    break
+  end
+end
+set swing_value = "nan"
+if swing_reached
+  let output_dm = v(outp) - v(outn)
+  let input_dm = v(sump) - v(sumn)
+  let gain_dm = abs(deriv(output_dm) / deriv(input_dm))
+  let input_set = v(sum_level_p) - v(sum_level_n)
+  let settled = abs(input_dm - input_set) lt 1e-7
+  let inside = (abs(output_dm) le 0.4) * settled
+  let gain_inside = gain_dm * inside + 1e12 * (1 - inside)
+  let dc_gain_swing_db = db(vecmin(gain_inside))
+  set swing_value = "$&dc_gain_swing_db"
+end
+
 * COMMON-MODE LOOP
 alter vinject_cm ac = 1
 ac dec 20 10 10g
@@ -281,6 +306,21 @@ end
 
 * FIGURES
 * A loop that never crosses 0 dB in the sweep prints nan.
+let working = op1.level_working & (ac2.ota_low[0] gt 100)
+echo "operating point: output common mode $&op1.output_cm_mv mV from vcm, vcmi $&op1.vcmi_error_mv mV from vcm/2, summing nodes $&op1.summing_error_mv mV from vcmi, OTA gain in place $&ac2.dc_gain_db dB"
+if working eq 0
+  echo "the operating point is not the working one, so every figure is nan"
+  foreach figure pm_value cm_pm_value unity_value cm_unity_value ota_unity_value gain_value swing_value feedback_value summing_value
+    set $figure = "nan"
+  end
+  set supply_value = "nan"
+  set cm_value = "nan"
+  set boost_value = "nan"
+else
+  set supply_value = "$&op1.iota_supply_ua"
+  set cm_value = "$&op1.output_cm_mv"
+  set boost_value = "$&tran1.boost_level"
+end
 echo "pm_deg = $pm_value"
 echo "cm_pm_deg = $cm_pm_value"
 echo "unity_mhz = $unity_value"
@@ -290,9 +330,9 @@ echo "dc_gain_db = $gain_value"
 echo "dc_gain_swing_db = $swing_value"
 echo "feedback_factor = $feedback_value"
 echo "summing_cap_ff = $summing_value"
-echo "iota_supply_ua = $&op1.iota_supply_ua"
-echo "output_cm_mv = $&op1.output_cm_mv"
-echo "next_stage_boost_v = $&tran1.boost_level"
+echo "iota_supply_ua = $supply_value"
+echo "output_cm_mv = $cm_value"
+echo "next_stage_boost_v = $boost_value"
 .endc
 
 .end

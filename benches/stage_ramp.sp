@@ -19,17 +19,20 @@ rclock clock_source clk 50
 
 .control
 save v(vinp) v(vinn) v(voutp) v(voutn) v(vrefp) v(vrefn) v(phi2e) v(clk) v(t0) v(t1) v(t2) v(t3) v(pn) i(vsupply_stage)
+save v(xstage.sump) v(xstage.sumn) v(vcm_in)
 let stop_time = conversions * 100n + 2n
 tran 0.2n $&stop_time
 let input_difference = v(vinp) - v(vinn)
 let residue_difference = v(voutp) - v(voutn)
 let reference_difference = v(vrefp) - v(vrefn)
+let output_common = 0.5 * (v(voutp) + v(voutn)) - v(vcm_in)
+let summing_common = 0.5 * (v(xstage.sump) + v(xstage.sumn)) - 0.5 * v(vcm_in)
 
 * CONVERSIONS
 * A failed meas keeps the old value, so every figure starts at 999 and the post script refuses that value.
 let half = vdd / 2
 let count = conversions
-echo "conversion vin residue reference t0 t1 t2 t3 pn" > conversions.txt
+echo "conversion vin residue reference t0 t1 t2 t3 pn output_cm summing_cm" > conversions.txt
 let k = warm_up
 while k < count
   let sample_time = k * 100n + 50.2n
@@ -43,6 +46,8 @@ while k < count
   let t2_k = 999
   let t3_k = 999
   let pn_k = 999
+  let output_cm_k = 999
+  let summing_cm_k = 999
   meas tran vin_k find input_difference at=$&sample_time > /dev/null
   meas tran residue_k find residue_difference when v(phi2e)=$&half fall=1 td=$&amplify_time > /dev/null
   meas tran reference_k find reference_difference when v(phi2e)=$&half fall=1 td=$&amplify_time > /dev/null
@@ -51,7 +56,9 @@ while k < count
   meas tran t2_k find v(t2) at=$&held_time > /dev/null
   meas tran t3_k find v(t3) at=$&held_time > /dev/null
   meas tran pn_k find v(pn) at=$&sample_time > /dev/null
-  echo "$&k $&vin_k $&residue_k $&reference_k $&t0_k $&t1_k $&t2_k $&t3_k $&pn_k" >> conversions.txt
+  meas tran output_cm_k find output_common when v(phi2e)=$&half fall=1 td=$&amplify_time > /dev/null
+  meas tran summing_cm_k find summing_common when v(phi2e)=$&half fall=1 td=$&amplify_time > /dev/null
+  echo "$&k $&vin_k $&residue_k $&reference_k $&t0_k $&t1_k $&t2_k $&t3_k $&pn_k $&output_cm_k $&summing_cm_k" >> conversions.txt
   let k = k + 1
 end
 

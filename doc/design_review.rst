@@ -52,8 +52,9 @@ or the drawn core); they stay in ``signoff/pending`` until that part lands.
    * - 6
      - The CPU time of a whole-stage conversion was underestimated, and the run exceeded the CI time.
      - serious
-     - stage_ramp is cut to 40 conversions and the peak search is decision-only. The first netlist was
-       timed before bench sizes were fixed.
+     - The first netlist was timed before bench sizes were fixed. stage_ramp converts 16 points after
+       3 warm-up conversions, not the 40 of the plan, and the peak search bisects each threshold before
+       converting beside it.
      - The CPU table in the README.
    * - 7
      - The calibration used a fixed PN weight, so pn_wide and pn_en = 0 drove g_cal away.

@@ -7,11 +7,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.transfer import MeasurementError, code_error_lsb, decode, ideal_residue, read_records, residue_error_mv, run_post
+from measure.transfer import MeasurementError, code_error_lsb, decode, ideal_residue, read_records, residue_error_mv, run_post, working
 
-COLUMNS = ("conversion", "vin", "residue", "reference", "t0", "t1", "t2", "t3", "pn")
+COLUMNS = ("conversion", "vin", "residue", "reference", "t0", "t1", "t2", "t3", "pn", "output_cm", "summing_cm")
 FAILED = 999
 PN_WEIGHT = 256
+FIGURES = ("code_error_lsb", "residue_error_mv", "stage_gain")
 
 
 def logic(levels, vdd):
@@ -24,9 +25,11 @@ def logic(levels, vdd):
 
 
 def evaluate(records, vdd, pn_weight=PN_WEIGHT):
-    """Figures of a record; the transfer is taken against the reference at the stage's pins."""
+    """Figures of a record, all nan off the working state; the transfer is taken against the reference at the stage's pins."""
     if any(np.any(values == FAILED) for values in records.values()):
         raise MeasurementError("a measurement failed in the deck (value 999)")
+    if not working(records["output_cm"], records["summing_cm"]):
+        return {name: float("nan") for name in FIGURES}
     bits = [logic(records[name], vdd) for name in ("t0", "t1", "t2", "t3")]
     codes = [decode(column) for column in zip(*bits)]
     dac = np.array([code[0] for code in codes])

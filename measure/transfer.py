@@ -97,6 +97,22 @@ def peak_from_thresholds(threshold_errors, pn_fraction, vref=VREF):
     return 0.5 + 2 * float(np.max(np.abs(errors))) / vref + pn_fraction
 
 
+# OPERATING STATE
+COMMON_MODE_LIMIT = 0.05
+
+
+def working(output_cm, summing_cm, limit=COMMON_MODE_LIMIT):
+    """True when every output common mode lies within limit of vcm and every summing node within limit of vcm/2.
+
+    Both columns hold deviations in V. A stage whose OTA or CMFB started in a wrong state still
+    converts, and its figures must not be read as the circuit's.
+    """
+    deviations = np.concatenate([np.ravel(output_cm), np.ravel(summing_cm)]).astype(float)
+    if deviations.size == 0 or not np.all(np.isfinite(deviations)):
+        raise MeasurementError("the common-mode record is empty or not finite")
+    return bool(np.all(np.abs(deviations) <= limit))
+
+
 # RECORDS
 def read_records(path, columns):
     """Rows of floats from a whitespace table with exactly the named columns and a header line."""

@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -14,6 +16,7 @@ from measure.transfer import (
     read_records,
     rebuilt_code,
     residue_error_mv,
+    working,
 )
 
 VREF = 0.5
@@ -200,6 +203,7 @@ def test_stage_ramp_figures_from_a_known_record():
         "reference": np.full(vin.size, 0.5),
         "t0": bits[:, 0], "t1": bits[:, 1], "t2": bits[:, 2], "t3": bits[:, 3],
         "pn": np.where(pn > 0, vdd, 0.0),
+        "output_cm": np.full(vin.size, 0.004), "summing_cm": np.full(vin.size, -0.002),
     }
     figures = evaluate(records, vdd)
     assert figures["residue_error_mv"] < 1e-9
@@ -220,6 +224,7 @@ def test_stage_ramp_takes_the_reference_at_the_pins():
         "reference": np.full(vin.size, vref),
         "t0": bits[:, 0], "t1": bits[:, 1], "t2": bits[:, 2], "t3": bits[:, 3],
         "pn": np.where(pn > 0, vdd, 0.0),
+        "output_cm": np.zeros(vin.size), "summing_cm": np.zeros(vin.size),
     }
     assert evaluate(records, vdd)["residue_error_mv"] < 1e-9
     records["reference"] = np.full(vin.size, 0.5)
@@ -229,11 +234,43 @@ def test_stage_ramp_takes_the_reference_at_the_pins():
 def test_stage_ramp_refuses_a_failed_measurement_and_a_mid_rail_bit():
     vdd = 1.2
     records = {name: np.array([0.0, vdd]) for name in ("conversion", "vin", "residue", "reference", "t0", "t1", "t2", "t3", "pn")}
+    records["output_cm"] = records["summing_cm"] = np.zeros(2)
     records["residue"] = np.array([0.1, 999.0])
     with pytest.raises(MeasurementError):
         evaluate(records, vdd)
     with pytest.raises(MeasurementError):
         logic([0.0, 0.6, 1.2], vdd)
+
+
+def test_stage_ramp_prints_nan_off_the_working_state():
+    # an output common mode 0.57 V under vcm, as a wrong operating point left it, voids every figure
+    vin, dac, shift, pn = staircase()
+    vdd = 1.2
+    bits = np.array([thermometer(value) for value in vin]) * vdd
+    records = {
+        "conversion": np.arange(vin.size, dtype=float),
+        "vin": vin,
+        "residue": ideal_residue(vin, dac, shift, pn, 1 / 8),
+        "reference": np.full(vin.size, 0.5),
+        "t0": bits[:, 0], "t1": bits[:, 1], "t2": bits[:, 2], "t3": bits[:, 3],
+        "pn": np.where(pn > 0, vdd, 0.0),
+        "output_cm": np.zeros(vin.size), "summing_cm": np.zeros(vin.size),
+    }
+    assert evaluate(records, vdd)["residue_error_mv"] < 1e-9
+    for column, offset in (("output_cm", -0.571), ("summing_cm", 0.06), ("output_cm", 0.051)):
+        shifted = dict(records)
+        shifted[column] = records[column].copy()
+        shifted[column][3] = offset
+        assert all(math.isnan(value) for value in evaluate(shifted, vdd).values())
+
+
+def test_working_state_limit_and_garbled_input():
+    assert working([0.049, -0.049], [0.0])
+    assert not working([0.0], [-0.051])
+    with pytest.raises(MeasurementError):
+        working([], [])
+    with pytest.raises(MeasurementError):
+        working([0.0, float("nan")], [0.0])
 
 
 def test_post_script_fails_on_a_missing_record_or_supply(tmp_path, monkeypatch, capsys):
