@@ -1,4 +1,4 @@
-peak_residue: bisect the four thresholds, then convert beside each with the adverse PN sign
+peak_residue: bisect the four thresholds with the adverse PN sign, then convert beside each with wide PN
 .include cells/stage.spice
 .include benches/stage_fixture.spice
 
@@ -26,35 +26,44 @@ rclock clock_source clk 50
 
 .control
 save v(vinp) v(vinn) v(voutp) v(voutn) v(vrefp) v(vrefn) v(phi2e) v(pn) v(t0) v(t1) v(t2) v(t3)
+save v(xstage.sump) v(xstage.sumn) v(vcm_in)
 let half = vdd / 2
-let warm_up = 3
+let warm_up = 2
 let steps = 5
 let span = 0.016
 let margin = 0.001
-let cycles = warm_up + 4 * steps + 8 + 1
 let nominal = vector(4)
 let nominal[0] = -0.75 * vref
 let nominal[1] = -0.25 * vref
 let nominal[2] = 0.25 * vref
 let nominal[3] = 0.75 * vref
-let low_found = vector(4)
-let high_found = vector(4)
-let converted = vector(8)
+let edge = vector(4)
+let adverse = vector(4)
 let error_found = vector(4)
+let converted = vector(32)
+let converted_comparator = vector(32)
+let converted_width = vector(32)
+let conversion = 0
 
-* One transient carries every cycle. The deck stops 56 ns into each cycle, 6 ns after the sampling
-* instant, reads the decision and sets the input, PN and width for the next cycle.
+* One transient carries every cycle. The deck stops 6 ns after each sampling instant, reads the
+* decision and sets the input, PN and width for the next cycle; it ends once the last residue is held.
 let cycle = warm_up - 1
 let stop_time = cycle * 100n + 56n
 stop when time = $&stop_time
-let end_time = cycles * 100n
+let end_time = (warm_up + 4 * steps + 8 + 1) * 100n
 tran 0.2n $&end_time
 
 * THRESHOLD SEARCH
+* Every trial is a whole conversion, so its residue counts towards the peak. The first trial of each
+* comparator sits on the nominal threshold with P = +1 and tells which side the threshold moved to.
+* The residue grows past Vref/2 between the nominal and the true threshold: below a threshold that
+* moved up, where P = +1 is adverse, and above one that moved down, where P = -1 is. The later trials
+* take that sign, so the trial that ends on that side of the bracket is the conversion at the peak.
 echo "comparator error_mv" > thresholds.txt
 foreach comparator 0 1 2 3
   let low = nominal[$comparator] - span
   let high = nominal[$comparator] + span
+  let pn_level = vdd
   let step = 0
   while step <= steps
     if step > 0
@@ -65,6 +74,9 @@ foreach comparator 0 1 2 3
       else
         let low = middle
       end
+      if (step eq 1) & (decision > half)
+        let pn_level = 0
+      end
     end
     if step < steps
       let middle = (low + high) / 2
@@ -72,15 +84,24 @@ foreach comparator 0 1 2 3
       let level_n = vcm - middle / 2
       alter vsignal_p dc = $&level_p
       alter vsignal_n dc = $&level_n
+      alter vpn_source dc = $&pn_level
+      alter vwide_source dc = 0
       let cycle = cycle + 1
+      let converted[conversion] = cycle
+      let converted_comparator[conversion] = $comparator
+      let converted_width[conversion] = 0
+      let conversion = conversion + 1
       let stop_time = cycle * 100n + 56n
       stop when time = $&stop_time
       resume
     end
     let step = step + 1
   end
-  let low_found[$comparator] = low
-  let high_found[$comparator] = high
+  let adverse[$comparator] = pn_level
+  let edge[$comparator] = low - margin
+  if pn_level eq 0
+    let edge[$comparator] = high + margin
+  end
   let error_mv = 1000 * ((low + high) / 2 - nominal[$comparator])
   if (low < nominal[$comparator] - span + 0.0001) | (high > nominal[$comparator] + span - 0.0001)
     echo "threshold search for t$comparator ended at a bound"
@@ -88,61 +109,79 @@ foreach comparator 0 1 2 3
   end
   let error_found[$comparator] = error_mv
   echo "$comparator $&error_mv" >> thresholds.txt
-end
 
-* CONVERSIONS AT THE THRESHOLDS
-* A threshold moved up lets the residue below it grow past Vref/2, where P = +1 is adverse; a threshold
-* moved down does the same above it with P = -1. Each threshold is converted on that side only, 1 mV
-* outside the bracket found, because the decision at the bracket edge moved with the previous input.
-let conversion = 0
-foreach comparator 0 1 2 3
-  foreach width 0 1
-    if error_found[$comparator] >= 0
-      let level = low_found[$comparator] - margin
-      let pn_level = vdd
-    else
-      let level = high_found[$comparator] + margin
-      let pn_level = 0
-    end
-    let level_p = vcm + level / 2
-    let level_n = vcm - level / 2
-    let wide_level = $width * vdd
+  * The upper end of a bracket of a threshold that moved down is still the first trial, taken with
+  * P = +1, when every later trial fell below the threshold; convert once more there with P = -1.
+  if (pn_level eq 0) & (high > nominal[$comparator] - 0.0001)
+    let level_p = vcm + edge[$comparator] / 2
+    let level_n = vcm - edge[$comparator] / 2
     alter vsignal_p dc = $&level_p
     alter vsignal_n dc = $&level_n
-    alter vpn_source dc = $&pn_level
-    alter vwide_source dc = $&wide_level
+    alter vpn_source dc = 0
     let cycle = cycle + 1
     let converted[conversion] = cycle
+    let converted_comparator[conversion] = $comparator
+    let converted_width[conversion] = 0
     let conversion = conversion + 1
     let stop_time = cycle * 100n + 56n
     stop when time = $&stop_time
     resume
   end
 end
+
+* WIDE PN AT THE THRESHOLDS
+* One conversion a comparator with PN at +-3Vref/16, 1 mV outside the bracket on the side of the peak,
+* because the decision at the bracket edge moved with the previous input.
+foreach comparator 0 1 2 3
+  let level_p = vcm + edge[$comparator] / 2
+  let level_n = vcm - edge[$comparator] / 2
+  let pn_level = adverse[$comparator]
+  alter vsignal_p dc = $&level_p
+  alter vsignal_n dc = $&level_n
+  alter vpn_source dc = $&pn_level
+  alter vwide_source dc = $&vdd
+  let cycle = cycle + 1
+  let converted[conversion] = cycle
+  let converted_comparator[conversion] = $comparator
+  let converted_width[conversion] = 1
+  let conversion = conversion + 1
+  let stop_time = cycle * 100n + 56n
+  stop when time = $&stop_time
+  resume
+end
+let stop_time = (cycle + 1) * 100n + 2n
+stop when time = $&stop_time
 resume
 
 * RESIDUES
 let input_difference = v(vinp) - v(vinn)
 let residue_difference = v(voutp) - v(voutn)
 let reference_difference = v(vrefp) - v(vrefn)
-echo "comparator width vin residue reference pn" > conversions.txt
+let output_common = 0.5 * (v(voutp) + v(voutn)) - v(vcm_in)
+let summing_common = 0.5 * (v(xstage.sump) + v(xstage.sumn)) - 0.5 * v(vcm_in)
+echo "comparator width vin residue reference pn output_cm summing_cm" > conversions.txt
+let count = conversion
 let conversion = 0
-foreach comparator 0 1 2 3
-  foreach width 0 1
-    let cycle = converted[conversion]
-    let sample_time = cycle * 100n + 50.2n
-    let amplify_time = cycle * 100n + 60n
-    let vin_k = 999
-    let residue_k = 999
-    let reference_k = 999
-    let pn_k = 999
-    meas tran vin_k find input_difference at=$&sample_time > /dev/null
-    meas tran residue_k find residue_difference when v(phi2e)=$&half fall=1 td=$&amplify_time > /dev/null
-    meas tran reference_k find reference_difference when v(phi2e)=$&half fall=1 td=$&amplify_time > /dev/null
-    meas tran pn_k find v(pn) at=$&sample_time > /dev/null
-    echo "$comparator $width $&vin_k $&residue_k $&reference_k $&pn_k" >> conversions.txt
-    let conversion = conversion + 1
-  end
+while conversion < count
+  let cycle = converted[conversion]
+  let comparator_k = converted_comparator[conversion]
+  let width_k = converted_width[conversion]
+  let sample_time = cycle * 100n + 50.2n
+  let amplify_time = cycle * 100n + 60n
+  let vin_k = 999
+  let residue_k = 999
+  let reference_k = 999
+  let pn_k = 999
+  let output_cm_k = 999
+  let summing_cm_k = 999
+  meas tran vin_k find input_difference at=$&sample_time > /dev/null
+  meas tran residue_k find residue_difference when v(phi2e)=$&half fall=1 td=$&amplify_time > /dev/null
+  meas tran reference_k find reference_difference when v(phi2e)=$&half fall=1 td=$&amplify_time > /dev/null
+  meas tran pn_k find v(pn) at=$&sample_time > /dev/null
+  meas tran output_cm_k find output_common when v(phi2e)=$&half fall=1 td=$&amplify_time > /dev/null
+  meas tran summing_cm_k find summing_common when v(phi2e)=$&half fall=1 td=$&amplify_time > /dev/null
+  echo "$&comparator_k $&width_k $&vin_k $&residue_k $&reference_k $&pn_k $&output_cm_k $&summing_cm_k" >> conversions.txt
+  let conversion = conversion + 1
 end
 .endc
 .end

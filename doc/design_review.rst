@@ -116,3 +116,69 @@ or the drawn core); they stay in ``signoff/pending`` until that part lands.
      - moderate
      - Every terminal pair of every bootstrap device is held within 1.32 V.
      - bootstrap_stress with the project's own goal at 1.32 V.
+
+Review of the first circuit
+---------------------------
+
+The stage on transistors was reviewed once it converted at every corner. Each line below is a fault
+shown on that netlist, with the run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The sign-off run took 57 min on 8 cores and about 390 CPU-minutes, twice CI's aim, and a
+       2-core machine would pass CI's 120 minutes. One whole-stage conversion cost about 31 s of CPU
+       at typ, and peak_residue spent 31 cycles a sample.
+     - serious
+     - CPU_FIX
+     - The CPU table in the README, from the whole ``.ci/run`` in a fresh clone.
+   * - 19
+     - ota_loop printed pm_deg = 103.5 from an operating point with the outputs 0.57 V below vcm
+       (reltol=1e-3 at typ), which meets the row.
+     - serious
+     - ota_loop checks the operating point before any figure: output common mode within 50 mV of
+       vcm, vcmi within 30 mV of vcm/2, both summing nodes on vcmi and an in-place OTA gain over
+       40 dB; otherwise every figure is nan. stage_ramp and peak_residue record the output and
+       summing-node common mode of every conversion, and their figures are nan when any is more than
+       50 mV off.
+     - ota_loop at reltol=1e-3 and typ now prints nan for every figure (``signoff sim`` with a copy
+       of the configuration at that tolerance); the tests of ``measure/`` on a record with a 0.57 V
+       common-mode error.
+   * - 20
+     - dc_gain_swing_db swept the summing nodes over +-60 uV, which reaches +-0.4 V of output only
+       above about 76 dB of gain, so the figure was nan just where the gain is low.
+     - moderate
+     - The sweep starts at three times the span that the in-place gain needs and widens fourfold,
+       up to three times, until both ends of the swing are reached.
+     - ota_loop at every corner.
+   * - 21
+     - bootstrap_stress read 1.3525 V at fast_cold against the project's own 1.32 V row.
+     - moderate
+     - BOOT_FIX
+     - bootstrap_stress at every corner.
+   * - 22
+     - The vcmi reservoir, five cap_cmim of 75 um square (42 pF, about 28,000 um2), was ten times the
+       capacitor array.
+     - moderate
+     - VCMI_FIX
+     - stage_ramp at every corner.
+   * - 23
+     - Line 6 of this table said that stage_ramp converts 40 points; it converts 16.
+     - minor
+     - Line 6 corrected.
+     - This document.
+   * - 24
+     - At the fast, hot, low-supply crossing stage_ramp read residue_error_mv = 0.0095, and signoff
+       refused the row as not measured, because a figure fifty times under its limit looks like a
+       missing unit prefix.
+     - moderate
+     - stage_ramp lists residue_error_mv and code_error_lsb, and comparator_threshold its four
+       threshold errors, under ``as_printed``.
+     - The crossings table in ``doc/crossings.md``.

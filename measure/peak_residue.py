@@ -8,13 +8,17 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.stage_ramp import FAILED, logic
-from measure.transfer import MeasurementError, peak_residue_vref, read_records, run_post
+from measure.transfer import MeasurementError, peak_residue_vref, read_records, run_post, working
 
 THRESHOLD_NAMES = ("m3", "m1", "p1", "p3")
+CONVERSION_COLUMNS = ("comparator", "width", "vin", "residue", "reference", "pn", "output_cm", "summing_cm")
 
 
 def evaluate(thresholds, conversions, vdd):
-    """Threshold errors in mV (nan where the search ended at a bound) and the peak for each PN width."""
+    """Threshold errors in mV (nan where the search ended at a bound) and the peak for each PN width.
+
+    Every figure is nan when a conversion left the working common mode.
+    """
     figures = {}
     found = {}
     if sorted(thresholds["comparator"].astype(int)) != [0, 1, 2, 3]:
@@ -23,9 +27,11 @@ def evaluate(thresholds, conversions, vdd):
         found[comparator] = error != FAILED
         figures[f"threshold_{THRESHOLD_NAMES[comparator]}_mv"] = error if found[comparator] else float("nan")
 
-    if any(np.any(conversions[name] == FAILED) for name in ("vin", "residue", "reference", "pn")):
+    if any(np.any(conversions[name] == FAILED) for name in CONVERSION_COLUMNS):
         raise MeasurementError("a conversion measurement failed in the deck (value 999)")
     logic(conversions["pn"], vdd)
+    if not working(conversions["output_cm"], conversions["summing_cm"]):
+        return {name: float("nan") for name in figures} | {"peak_residue_vref": float("nan"), "peak_residue_wide_vref": float("nan")}
     for width, name in ((0, "peak_residue_vref"), (1, "peak_residue_wide_vref")):
         chosen = conversions["width"] == width
         comparators = set(conversions["comparator"][chosen].astype(int))
@@ -38,7 +44,7 @@ def evaluate(thresholds, conversions, vdd):
 
 def compute(folder, vdd):
     thresholds = read_records(folder / "thresholds.txt", ("comparator", "error_mv"))
-    conversions = read_records(folder / "conversions.txt", ("comparator", "width", "vin", "residue", "reference", "pn"))
+    conversions = read_records(folder / "conversions.txt", CONVERSION_COLUMNS)
     return evaluate(thresholds, conversions, vdd)
 
 

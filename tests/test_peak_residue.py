@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.peak_residue import evaluate
+from measure.peak_residue import CONVERSION_COLUMNS, evaluate
 from measure.transfer import MeasurementError, read_records
 
 VDD = 1.2
@@ -14,9 +14,9 @@ def records(errors, residues_normal, residues_wide):
     rows = []
     for width, residues in ((0, residues_normal), (1, residues_wide)):
         for index, residue in enumerate(residues):
-            rows.append((index // 2, width, 0.0, residue, 0.5, VDD if residue > 0 else 0.0))
+            rows.append((index // 2, width, 0.0, residue, 0.5, VDD if residue > 0 else 0.0, 0.003, -0.002))
     columns = np.array(rows, dtype=float)
-    conversions = {name: columns[:, i] for i, name in enumerate(("comparator", "width", "vin", "residue", "reference", "pn"))}
+    conversions = {name: columns[:, i] for i, name in enumerate(CONVERSION_COLUMNS)}
     return thresholds, conversions
 
 
@@ -44,6 +44,14 @@ def test_search_at_a_bound_gives_nan():
     assert math.isnan(figures["threshold_m1_mv"])
     assert math.isnan(figures["peak_residue_vref"])
     assert math.isnan(figures["peak_residue_wide_vref"])
+
+
+def test_off_the_working_state_every_figure_is_nan():
+    thresholds, conversions = records([0.0, 0.0, 45.0, 0.0], [0.3] * 8, [0.3] * 8)
+    conversions["output_cm"][5] = -0.3
+    figures = evaluate(thresholds, conversions, VDD)
+    assert len(figures) == 6
+    assert all(math.isnan(value) for value in figures.values())
 
 
 def test_failed_conversion_and_missing_record_fail():
