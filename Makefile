@@ -1,7 +1,7 @@
 CORNER ?= typ
 JOBS ?= 8
 
-.PHONY: stage test tables stimulus signoff sim
+.PHONY: stage test tables stimulus signoff sim layout
 
 # MAIN JOB
 stage:
@@ -19,8 +19,17 @@ tables:
 stimulus:
 	python3 benches/stimulus.py
 
+# LAYOUT
+# The kit's PCells load in the EDA Python, which has the klayout module.
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+layout:
+	$(PYTHON_EXE) -c "import gdstk" 2>/dev/null || $(PYTHON_EXE) -m pip install -q gdstk
+	$(PYTHON_EXE) layout/mdac_core.py
+
 # SIGN-OFF
-signoff:
+signoff: layout
+	signoff run signoff/mdac_core.toml -j $(JOBS)
 	signoff run signoff/stage.toml -j $(JOBS)
 
 sim:

@@ -119,29 +119,4 @@ xpflip_n cf_n phi2_b outn vdd sg13_lv_pmos w=152u l=0.13u ng=16 as=31.73p ad=28.
 * The outputs are shorted in phi1 rather than tied to vcm, which keeps the common mode under the CMFB and starts phi2 from its level.
 xnreset_out outp phi1 outn vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; a few kOhm is enough to empty the residue within phi1
 xpreset_out outp phi1_b outn vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-
-* WIRING
-xw_sump sump vss cparasitic c=25f
-xw_sumn sumn vss cparasitic c=25f
-xw_cs_p cs_p vss cparasitic c=20f
-xw_cs_n cs_n vss cparasitic c=20f
-xw_cf_p cf_p vss cparasitic c=20f
-xw_cf_n cf_n vss cparasitic c=20f
-xw_csh_p csh_p vss cparasitic c=20f
-xw_csh_n csh_n vss cparasitic c=20f
-xw_pn_p pn_p vss cparasitic c=5f
-xw_pn_n pn_n vss cparasitic c=5f
-xw_pnw_p pnw_p vss cparasitic c=3f
-xw_pnw_n pnw_n vss cparasitic c=3f
-xw_outp outp vss cparasitic c=15f
-xw_outn outn vss cparasitic c=15f
-xw_vcmi vcmi vss cparasitic c=15f
-xw_vcm vcm vss cparasitic c=10f
-xw_iota iota vss cparasitic c=5f
-xw_phi1 phi1 vss cparasitic c=10f
-xw_phi1_b phi1_b vss cparasitic c=10f
-xw_phi1e phi1e vss cparasitic c=10f
-xw_phi1e_b phi1e_b vss cparasitic c=2f
-xw_phi2 phi2 vss cparasitic c=15f
-xw_phi2_b phi2_b vss cparasitic c=15f
 .ends mdac_core

@@ -76,44 +76,4 @@ xndiode_control control_low load_control vss vss sg13_lv_nmos w=3u l=1u ng=1 as=
 xpreference reference reference vdd vdd sg13_lv_pmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u ; copy of the replica at its nominal 10 uA
 xncascode_reference reference bias_cascode_n reference_low vss sg13_lv_nmos w=5.4u l=1u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u ; cascode density at 10 uA
 xnsink_reference reference_low bias_n vss vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; load unit
-
-* WIRING
-xw_iota iota vss cparasitic c=5f
-xw_tail tail vss cparasitic c=4f
-xw_pair_p pair_p vss cparasitic c=2f
-xw_pair_n pair_n vss cparasitic c=2f
-xw_first_p first_p vss cparasitic c=3f
-xw_first_n first_n vss cparasitic c=3f
-xw_load_p load_p vss cparasitic c=2f
-xw_load_n load_n vss cparasitic c=2f
-xw_comp_p comp_p vss cparasitic c=2f
-xw_drive_p drive_p vss cparasitic c=2f
-xw_drive_n drive_n vss cparasitic c=2f
-xw_comp_n comp_n vss cparasitic c=2f
-xw_outp outp vss cparasitic c=5f
-xw_outn outn vss cparasitic c=5f
-xw_inp inp vss cparasitic c=2f
-xw_inn inn vss cparasitic c=2f
-xw_bias_n bias_n vss cparasitic c=4f
-xw_bias_cascode_n bias_cascode_n vss cparasitic c=4f
-xw_cascode_mid cascode_mid vss cparasitic c=1f
-xw_bias_n_low bias_n_low vss cparasitic c=1f
-xw_bias_feed bias_feed vss cparasitic c=1f
-xw_control_low control_low vss cparasitic c=1f
-xw_reference_low reference_low vss cparasitic c=1f
-xw_bias_cascode_p bias_cascode_p vss cparasitic c=4f
-xw_divider_upper divider_upper vss cparasitic c=1f
-xw_divider_middle divider_middle vss cparasitic c=1f
-xw_control control vss cparasitic c=2f
-xw_reference reference vss cparasitic c=2f
-xw_load_control load_control vss cparasitic c=3f
-xw_refresh_output_p refresh_output_p vss cparasitic c=1f
-xw_refresh_output_n refresh_output_n vss cparasitic c=1f
-xw_refresh_control_p refresh_control_p vss cparasitic c=1f
-xw_refresh_control_n refresh_control_n vss cparasitic c=1f
-xw_vcm vcm vss cparasitic c=3f
-xw_phi1 phi1 vss cparasitic c=3f
-xw_phi1_b phi1_b vss cparasitic c=2f
-xw_phi2 phi2 vss cparasitic c=2f
-xw_phi2_b phi2_b vss cparasitic c=2f
 .ends ota

@@ -1,0 +1,488 @@
+import os
+import sys
+import tempfile
+
+import gdstk
+
+PYCELLS = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [PYCELLS, PYCELLS + "/pycell4klayout-api/source/python"]
+import klayout.db as kdb  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+OUTPUT = "build/gds/mdac_core.gds"
+
+# LAYERS
+ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
+TOPVIA1, TOPMETAL1, TOPVIA2, TOPMETAL2 = (125, 0), (126, 0), (133, 0), (134, 0)
+TEXT_OF = {METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25), TOPMETAL1: (126, 25), TOPMETAL2: (134, 25)}
+
+top = gdstk.Cell("mdac_core")
+library = gdstk.Library("mdac_core")
+library.add(top)
+
+
+def box(layer, x0, y0, x1, y1):
+    top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
+
+
+def square(layer, x, y, size):
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def label(layer, text, x, y):
+    texts = TEXT_OF[layer]
+    top.add(gdstk.Label(text, (x, y), layer=texts[0], texttype=texts[1]))
+
+
+# VIA STACKS
+# Pads on Metal2 lie along the bars; pads on Metal3 to Metal5 lie along the vertical wires.
+CUTS = {METAL1: (VIA1, 0.19), METAL2: (VIA2, 0.19), METAL3: (VIA3, 0.19), METAL4: (VIA4, 0.19),
+        METAL5: (TOPVIA1, 0.42), TOPMETAL1: (TOPVIA2, 0.9)}
+ORDER = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2]
+
+
+def pad(layer, cut, x, y):
+    if cut == TOPVIA1:
+        size = {METAL5: 0.62, TOPMETAL1: 1.9}[layer]
+        square(layer, x, y, size)
+    elif cut == TOPVIA2:
+        square(layer, x, y, {TOPMETAL1: 1.9, TOPMETAL2: 2.0}[layer])
+    elif layer in (METAL1, METAL2):
+        box(layer, x - 0.28, y - 0.155, x + 0.28, y + 0.155)
+    else:
+        box(layer, x - 0.155, y - 0.28, x + 0.155, y + 0.28)
+
+
+def stack(x, y, lower, upper):
+    for index in range(ORDER.index(lower), ORDER.index(upper)):
+        cut, size = CUTS[ORDER[index]]
+        square(cut, x, y, size)
+        pad(ORDER[index], cut, x, y)
+        pad(ORDER[index + 1], cut, x, y)
+
+
+# KIT DEVICES
+# The kit's PCells are made one at a time in KLayout, written to GDS and read back as cells.
+device_cells = {}
+scratch = tempfile.mkdtemp(prefix="mdac_core_devices_")
+
+
+def kit_cell(kind, **parameters):
+    key = kind + "_" + "_".join(f"{name}{value}" for name, value in sorted(parameters.items()))
+    key = key.replace(".", "p")
+    if key not in device_cells:
+        layout = kdb.Layout()
+        made = layout.create_cell(kind, "SG13_dev", {name: str(value) for name, value in parameters.items()})
+        holder = layout.create_cell(key)
+        holder.insert(kdb.CellInstArray(made.cell_index(), kdb.Trans()))
+        holder.flatten(True)
+        path = os.path.join(scratch, key + ".gds")
+        layout.write(path)
+        cell = [c for c in gdstk.read_gds(path).cells if c.name == key][0]
+        library.add(cell)
+        device_cells[key] = cell
+    return device_cells[key]
+
+
+def extent(cell, layer):
+    shapes = [p for p in cell.polygons if (p.layer, p.datatype) == layer]
+    points = [point for p in shapes for point in p.points]
+    return (min(x for x, _ in points), min(y for _, y in points), max(x for x, _ in points), max(y for _, y in points))
+
+
+# CHANNEL
+# Every net between the rows has one Metal4 track in the channel. Row A (PMOS, Miller caps) reaches
+# its tracks on Metal3 from above, row B (NMOS, CMFB caps, resistors) on Metal5 from below, so the
+# two never cross on one layer.
+TRACKS = [
+    "vss", "phi1e_b", "phi1e", "vcmi", "phi2", "phi2_b", "phi1", "phi1_b", "cf_p", "cf_n",
+    "outp", "outn", "drive_p", "drive_n", "load_p", "load_n", "load_control", "control_low",
+    "reference_low", "control", "reference", "refresh_control_p", "refresh_control_n",
+    "refresh_output_p", "refresh_output_n", "comp_p", "comp_n", "first_p", "first_n",
+    "bias_n_low", "cascode_mid", "bias_n", "bias_cascode_n", "divider_upper", "divider_middle",
+    "bias_cascode_p", "vcm", "pair_p", "pair_n", "tail", "bias_feed", "iota", "vdd",
+]
+CHANNEL_BOTTOM = 0.0
+TRACK_PITCH = 0.6
+track_y = {net: CHANNEL_BOTTOM + 0.6 + index * TRACK_PITCH for index, net in enumerate(TRACKS)}
+CHANNEL_TOP = CHANNEL_BOTTOM + 0.6 + len(TRACKS) * TRACK_PITCH
+track_reach = {net: [] for net in TRACKS}
+
+ROW_A = CHANNEL_TOP + 1.2
+ROW_B = CHANNEL_BOTTOM - 1.4
+
+
+def vertical(net, x, y, row):
+    if row == "A":
+        box(METAL3, x - 0.14, track_y[net] - 0.2, x + 0.14, y + 0.2)
+        square(VIA3, x, track_y[net], 0.19)
+    else:
+        box(METAL5, x - 0.14, y - 0.2, x + 0.14, track_y[net] + 0.2)
+        square(VIA4, x, track_y[net], 0.19)
+    track_reach[net].append(x)
+
+
+def lift(x, y, row):
+    if row == "A":
+        stack(x, y, METAL2, METAL3)
+    else:
+        stack(x, y, METAL2, METAL5)
+
+
+# TRANSISTORS
+# Gates are joined by a poly bar over the fingers. Even diffusion strips are one terminal on a
+# Metal2 bar low in the active area, odd strips the other on a bar high in it, and the gate bar
+# carries a third; each bar reaches its track at its own x.
+pins = {}
+
+
+def mos(name, kind, w, l, ng, drain, gate, source, x, row, width=1.6, direct=(), anchor=None):
+    cell = kit_cell(kind, w=f"{w}u", l=f"{l}u", ng=ng)
+    active = extent(cell, ACTIV)
+    finger = active[3] - active[1]
+    slot = max(active[2] + 0.2, width)
+    if anchor == "d":
+        x = x + 0.2 - active[2] - (slot - active[2]) / 2
+    elif anchor == "g":
+        x = x - active[2] / 2
+    else:
+        x = x + (slot - active[2]) / 2
+    y = ROW_A if row == "A" else ROW_B - finger - 0.66
+    top.add(gdstk.Reference(cell, (x, y)))
+    pitch = l + 0.38
+    left, right = x - (slot - active[2]) / 2, x + active[2] + (slot - active[2]) / 2
+
+    box(GATPOLY, x + 0.15, y + finger + 0.10, x + active[2] - 0.15, y + finger + 0.66)
+    count = int((active[2] - 0.62) / 0.4) + 1
+    for index in range(count):
+        cx = x + 0.23 + index * 0.4 + 0.08
+        box(CONT, cx - 0.08, y + finger + 0.30, cx + 0.08, y + finger + 0.46)
+    box(METAL1, x + 0.15, y + finger + 0.24, x + active[2] - 0.15, y + finger + 0.52)
+    for index in range(int((active[2] - 0.645) / 0.5) + 1):
+        square(VIA1, x + 0.35 + index * 0.5, y + finger + 0.38, 0.19)
+    bars = {"s": y + 0.22, "d": y + finger - 0.22, "g": y + finger + 0.38}
+    for terminal, level in bars.items():
+        box(METAL2, left, level - 0.14, right, level + 0.14)
+    for strip in range(ng + 1):
+        sx = x + 0.15 + strip * pitch
+        level = bars["s"] if strip % 2 == 0 else bars["d"]
+        square(METAL1, sx, level, 0.31)
+        square(VIA1, sx, level, 0.19)
+
+    nets = {"s": source, "d": drain, "g": gate}
+    places = {"s": left + 0.2, "g": (left + right) / 2, "d": right - 0.2}
+    for terminal in "sgd":
+        px, py = places[terminal], bars[terminal]
+        pins[(name, terminal)] = (px, py)
+        if terminal in direct:
+            continue
+        lift(px, py, row)
+        vertical(nets[terminal], px, py, row)
+    return right + 0.6
+
+
+def tap(net, x, row, well=False):
+    y = ROW_A if row == "A" else ROW_B - 1.66
+    box(ACTIV, x, y, x + 1.0, y + 1.0)
+    if not well:
+        box(PSD, x - 0.1, y - 0.1, x + 1.1, y + 1.1)
+    for cx in (x + 0.25, x + 0.59):
+        for cy in (y + 0.25, y + 0.59):
+            box(CONT, cx, cy, cx + 0.16, cy + 0.16)
+    box(METAL1, x + 0.12, y + 0.12, x + 0.88, y + 0.88)
+    square(VIA1, x + 0.5, y + 0.5, 0.19)
+    box(METAL2, x - 0.3, y + 0.36, x + 1.3, y + 0.64)
+    lift(x + 0.5, y + 0.5, row)
+    vertical(net, x + 0.5, y + 0.5, row)
+    return x + 1.9
+
+
+def well(x0, x1):
+    box(NWELL, x0, ROW_A - 0.6, x1, ROW_A + 16.5)
+
+
+# CAPACITORS
+# Row A caps reach down to Metal3, row B caps up on Metal5. The top plate leaves the MIM on
+# TopMetal1 and drops to a Metal5 island through TopVia1.
+def mim(top_net, bottom_net, size, x, row):
+    cell = kit_cell("cmim", w=f"{size}u", l=f"{size}u")
+    if row == "A":
+        y = ROW_A + 2.6
+        top.add(gdstk.Reference(cell, (x, y)))
+        bottom_x, island_x, level = x + 0.2, x + size - 1.25, ROW_A + 0.6
+        box(METAL5, bottom_x - 0.31, level - 0.31, bottom_x + 0.31, y)
+        stack(bottom_x, level, METAL3, METAL5)
+        box(METAL3, bottom_x - 0.14, level - 0.2, bottom_x + 0.14, level + 0.2)
+        vertical(bottom_net, bottom_x, level, row)
+        square(METAL5, island_x, level, 0.62)
+        square(TOPVIA1, island_x, level, 0.42)
+        box(TOPMETAL1, island_x - 0.84, level - 0.63, island_x + 0.84, y + 0.6)
+        stack(island_x, level, METAL3, METAL5)
+        vertical(top_net, island_x, level, row)
+    else:
+        y = ROW_B - 2.6 - size
+        top.add(gdstk.Reference(cell, (x, y)))
+        bottom_x, island_x, level = x + 0.2, x + size - 1.25, ROW_B - 1.0
+        box(METAL5, bottom_x - 0.14, y + size, bottom_x + 0.14, level)
+        vertical(bottom_net, bottom_x, level, row)
+        square(METAL5, island_x, level, 0.62)
+        square(TOPVIA1, island_x, level, 0.42)
+        box(TOPMETAL1, island_x - 0.84, y + size - 0.6, island_x + 0.84, level + 0.63)
+        vertical(top_net, island_x, level, row)
+    return x + size + 2.0
+
+
+# RESISTORS
+# Hung below row B. The far end jogs 1 um aside on Metal2 before it climbs, clear of the near end.
+def rppd(first, second, w, l, x):
+    cell = kit_cell("rppd", w=f"{w}u", l=f"{l}u", b=0)
+    y = ROW_B - 1.6 - l - 0.43
+    top.add(gdstk.Reference(cell, (x, y)))
+    middle = x + w / 2
+    near, far = y + l + 0.28, y - 0.28
+    square(VIA1, middle, near, 0.19)
+    box(METAL2, middle - 0.3, near - 0.15, middle + 0.3, near + 0.15)
+    stack(middle, near, METAL2, METAL5)
+    vertical(first, middle, near, "B")
+    square(VIA1, middle, far, 0.19)
+    box(METAL2, middle - 0.3, far - 0.15, middle + 1.3, far + 0.15)
+    stack(middle + 1.0, far, METAL2, METAL5)
+    vertical(second, middle + 1.0, far, "B")
+    return x + w + 2.2
+
+
+# ARRAY
+# Columns alternate sides as p n n p p n n p p n n p, so each side is symmetric about the centre.
+# Inside a side, every group takes a unit and its mirror through the centre. The ring and six
+# inner units are dummies with both plates on vss.
+PITCH_X, PITCH_Y = 7.5, 8.0
+SIDES = "pnnppnnppnnp"
+BOTTOM_NETS = ["cs_p", "cf_p", "csh_p", "pn_p", "pnw_p", "vss", "pnw_n", "pn_n", "csh_n", "cf_n", "cs_n"]
+BUS_LEFT = 0.0
+ARRAY_LEFT = BUS_LEFT + len(BOTTOM_NETS) * 1.2 + 1.3
+
+
+def bus_x(net):
+    return BUS_LEFT + 0.5 + BOTTOM_NETS.index(net) * 1.2
+
+
+def assign():
+    units = {}
+    for r in range(4):
+        for c in range(12):
+            side = SIDES[c]
+            j = [k for k in range(12) if SIDES[k] == side].index(c)
+            units[(r, c)] = ["cs", "cf", "csh"][(r + j) % 3] + "_" + side
+    units[(4, 4)], units[(4, 5)] = "pnw_p", "pnw_n"
+    units[(4, 3)], units[(4, 2)] = "pn_p", "pn_n"
+    units[(4, 0)], units[(4, 1)] = "vss", "vss"
+    for (r, c), group in list(units.items()):
+        mirror = (8 - r, 11 - c)
+        if mirror not in units:
+            units[mirror] = "vss" if group.startswith("pnw") else group
+    return units
+
+
+def array(bottom):
+    units = assign()
+    origin = lambda r, c: (ARRAY_LEFT + (c + 1) * PITCH_X, bottom + (r + 1) * PITCH_Y)
+    cell = kit_cell("cmim", w="4.51u", l="4.51u")
+    right = ARRAY_LEFT + 14 * PITCH_X - 2.99 + 0.6
+    for r in range(-1, 10):
+        _, oy = origin(r, 0)
+        centre = oy + 2.255
+        for k, net in enumerate(BOTTOM_NETS):
+            y = centre + (k - 5) * 0.48
+            box(METAL4, BUS_LEFT, y - 0.13, right, y + 0.13)
+            square(VIA3, bus_x(net), y, 0.19)
+        for c in range(-1, 13):
+            ox, _ = origin(r, c)
+            top.add(gdstk.Reference(cell, (ox, oy)))
+            group = units.get((r, c), "vss")
+            net = "vss" if group == "vss" else group
+            square(VIA4, ox + 2.255, centre + (BOTTOM_NETS.index(net) - 5) * 0.48, 0.19)
+            if group != "vss":
+                square(TOPVIA2, ox + 2.255, centre, 0.9)
+            elif 0 <= r <= 8 and 0 <= c <= 11:
+                box(METAL5, ox - 0.6, oy - 1.8, ox + 5.11, oy)
+                box(TOPMETAL1, ox + 1.2, oy - 1.92, ox + 3.31, oy + 0.5)
+                square(TOPVIA1, ox + 2.255, oy - 1.29, 0.42)
+
+    # dummy ring, both plates joined all round and tied down through TopVia1 between units
+    ring = [(-1, c) for c in range(-1, 13)] + [(r, 12) for r in range(0, 10)]
+    ring += [(9, c) for c in range(11, -2, -1)] + [(r, -1) for r in range(8, -1, -1)]
+    for (r0, c0), (r1, c1) in zip(ring, ring[1:]):
+        (x0, y0), (x1, y1) = origin(r0, c0), origin(r1, c1)
+        box(METAL5, x0 + 0.255, y0 + 0.255, x1 + 4.255, y1 + 4.255)
+        box(TOPMETAL1, x0 + 1.355, y0 + 1.355, x1 + 3.155, y1 + 3.155)
+        square(TOPVIA1, (x0 + x1) / 2 + 2.255, (y0 + y1) / 2 + 2.255, 0.42)
+
+    # summing strips and buses
+    top_edge = origin(9, 0)[1] + 5.11
+    sump_level, sumn_level = top_edge + 2.2, top_edge + 6.0
+    xs = {"p": [], "n": []}
+    for c in range(12):
+        x = origin(0, c)[0] + 2.255
+        level = sump_level if SIDES[c] == "p" else sumn_level
+        box(TOPMETAL2, x - 1.0, origin(0, c)[1] + 1.2, x + 1.0, level + 1.0)
+        square(TOPVIA2, x, level, 0.9)
+        xs[SIDES[c]].append(x)
+    return units, top_edge, sump_level, sumn_level, xs, origin
+
+
+def main():
+    array_top = ROW_B - 12.0 - 7.0
+    units, top_edge, sump_level, sumn_level, strips, origin = array(array_top - 85.11)
+    sump_x = strips["p"][0]
+    sumn_x = sump_x - 6.54
+
+    # ROW A: PMOS AND MILLER CAPS
+    mos("xpinput_n", "pmos", 65.33, 0.3, 8, "pair_n", "sump", "tail", sump_x, "A", direct="g", anchor="g")
+    mos("xpinput_p", "pmos", 65.33, 0.3, 8, "pair_p", "sumn", "tail", sumn_x, "A", direct="g", anchor="g")
+    x = tap("tail", sump_x + 3.57, "A", well=True)
+    well(sumn_x - 3.6, x - 0.3)
+    x += 2.4
+    start = x
+    x = mos("xpcascode_p", "pmos", 112, 0.5, 8, "first_p", "bias_cascode_p", "pair_p", x, "A")
+    x = tap("pair_p", x, "A", well=True)
+    well(start - 0.6, x - 0.3)
+    x += 2.4
+    start = x
+    x = mos("xpcascode_n", "pmos", 112, 0.5, 8, "first_n", "bias_cascode_p", "pair_n", x, "A")
+    x = tap("pair_n", x, "A", well=True)
+    well(start - 0.6, x - 0.3)
+    x += 2.4
+    start = x
+    x = mos("xpfeed", "pmos", 9.333, 0.3, 1, "bias_n", "divider_middle", "bias_feed", x, "A")
+    x = tap("bias_feed", x, "A", well=True)
+    well(start - 0.6, x - 0.3)
+    x += 2.4
+    start = x
+    x = tap("vdd", x, "A", well=True)
+    x = mos("xpdiode", "pmos", 12, 0.5, 2, "iota", "iota", "vdd", x, "A")
+    x = mos("xpbias_n", "pmos", 6, 0.5, 1, "bias_feed", "iota", "vdd", x, "A")
+    x = mos("xpbias_cascode", "pmos", 6, 0.5, 1, "bias_cascode_n", "iota", "vdd", x, "A")
+    x = mos("xpreplica", "pmos", 4.5, 1, 1, "load_control", "control", "vdd", x, "A")
+    x = mos("xpreference", "pmos", 4.5, 1, 1, "reference", "reference", "vdd", x, "A")
+    for side in "pn":
+        x = mos(f"xpshare_output_{side}", "pmos", 2, 0.13, 1, f"refresh_output_{side}", "phi1_b", f"out{side}", x, "A")
+        x = mos(f"xprefresh_output_{side}", "pmos", 2, 0.13, 1, f"refresh_output_{side}", "phi2_b", "vcm", x, "A")
+        x = mos(f"xpshare_control_{side}", "pmos", 2, 0.13, 1, f"refresh_control_{side}", "phi1_b", "control", x, "A")
+        x = mos(f"xprefresh_control_{side}", "pmos", 2, 0.13, 1, f"refresh_control_{side}", "phi2_b", "reference", x, "A")
+    x = tap("vdd", x, "A", well=True)
+    x = mos("xpload_p", "pmos", 60, 0.5, 10, "outp", "iota", "vdd", x, "A")
+    x = mos("xptail", "pmos", 84, 0.5, 14, "tail", "iota", "vdd", x, "A")
+    x = mos("xpload_n", "pmos", 60, 0.5, 10, "outn", "iota", "vdd", x, "A")
+    x = tap("vdd", x, "A", well=True)
+    x = mos("xpflip_p", "pmos", 152, 0.13, 16, "cf_p", "phi2_b", "outp", x, "A")
+    x = mos("xpflip_n", "pmos", 152, 0.13, 16, "cf_n", "phi2_b", "outn", x, "A")
+    x = mos("xpreset_out", "pmos", 8, 0.13, 2, "outp", "phi1_b", "outn", x, "A")
+    x = tap("vdd", x, "A", well=True)
+    well(start - 0.6, x - 0.3)
+    x += 1.6
+    x = mim("comp_p", "outp", 24.6, x, "A")
+    x = mim("comp_n", "outn", 24.6, x + 0.6, "A")
+    row_a_end = x
+
+    # ROW B: NMOS, CMFB CAPS AND RESISTORS
+    mos("xntop_n", "nmos", 8, 0.13, 2, "sumn", "phi1e", "vcmi", sumn_x, "B", width=2.4, direct="d", anchor="d")
+    mos("xntop_p", "nmos", 8, 0.13, 2, "sump", "phi1e", "vcmi", sump_x, "B", width=2.4, direct="d", anchor="d")
+    tap("vss", sumn_x + 1.0, "B")
+    x = sump_x + 1.0
+    x = mos("xnflip_p", "nmos", 76, 0.13, 8, "cf_p", "phi2", "outp", x, "B")
+    x = mos("xnflip_n", "nmos", 76, 0.13, 8, "cf_n", "phi2", "outn", x, "B")
+    x = mos("xnreset_out", "nmos", 4, 0.13, 1, "outp", "phi1", "outn", x, "B")
+    x = tap("vss", x + 0.2, "B")
+    x = mos("xncascode_p", "nmos", 37.33, 1, 4, "first_p", "bias_cascode_n", "load_p", x, "B")
+    x = mos("xncascode_n", "nmos", 37.33, 1, 4, "first_n", "bias_cascode_n", "load_n", x, "B")
+    x = tap("vss", x + 0.2, "B")
+    x = mos("xnfixed_p", "nmos", 15, 1, 5, "load_p", "bias_n", "vss", x, "B")
+    x = mos("xnfixed_n", "nmos", 15, 1, 5, "load_n", "bias_n", "vss", x, "B")
+    x = mos("xncontrol_p", "nmos", 6, 1, 2, "load_p", "load_control", "vss", x, "B")
+    x = mos("xncontrol_n", "nmos", 6, 1, 2, "load_n", "load_control", "vss", x, "B")
+    x = tap("vss", x + 0.2, "B")
+    x = mos("xnreset_first", "nmos", 1, 0.13, 1, "first_p", "phi1", "first_n", x, "B")
+    x = mos("xndrive_p", "nmos", 32, 0.5, 4, "drive_p", "first_p", "vss", x, "B")
+    x = mos("xndrive_n", "nmos", 32, 0.5, 4, "drive_n", "first_n", "vss", x, "B")
+    x = tap("vss", x + 0.2, "B")
+    x = mos("xncascode_out_p", "nmos", 32, 0.5, 8, "outp", "bias_cascode_n", "drive_p", x, "B")
+    x = mos("xncascode_out_n", "nmos", 32, 0.5, 8, "outn", "bias_cascode_n", "drive_n", x, "B")
+    x = tap("vss", x + 0.2, "B")
+    x = mos("xncascode_bias_n", "nmos", 5.4, 1, 1, "bias_n", "bias_cascode_n", "bias_n_low", x, "B")
+    x = mos("xnbias", "nmos", 3, 1, 1, "bias_n_low", "bias_n", "vss", x, "B")
+    x = mos("xncascode_bias", "nmos", 5.4, 1, 1, "bias_cascode_n", "bias_cascode_n", "cascode_mid", x, "B")
+    x = mos("xncascode_bottom", "nmos", 1, 1, 1, "cascode_mid", "bias_cascode_n", "vss", x, "B")
+    x = mos("xncascode_control", "nmos", 5.4, 1, 1, "load_control", "bias_cascode_n", "control_low", x, "B")
+    x = mos("xndiode_control", "nmos", 3, 1, 1, "control_low", "load_control", "vss", x, "B")
+    x = mos("xncascode_reference", "nmos", 5.4, 1, 1, "reference", "bias_cascode_n", "reference_low", x, "B")
+    x = mos("xnsink_reference", "nmos", 3, 1, 1, "reference_low", "bias_n", "vss", x, "B")
+    x = tap("vss", x + 0.2, "B")
+    for side in "pn":
+        x = mos(f"xnshare_output_{side}", "nmos", 1, 0.13, 1, f"refresh_output_{side}", "phi1", f"out{side}", x, "B")
+        x = mos(f"xnrefresh_output_{side}", "nmos", 1, 0.13, 1, f"refresh_output_{side}", "phi2", "vcm", x, "B")
+        x = mos(f"xnshare_control_{side}", "nmos", 1, 0.13, 1, f"refresh_control_{side}", "phi1", "control", x, "B")
+        x = mos(f"xnrefresh_control_{side}", "nmos", 1, 0.13, 1, f"refresh_control_{side}", "phi2", "reference", x, "B")
+    x = tap("vss", x + 0.2, "B")
+    x = max(x, ARRAY_LEFT + 14 * PITCH_X) + 1.0
+    x = mim("refresh_control_p", "refresh_output_p", 18.1, x, "B")
+    x = mim("refresh_control_n", "refresh_output_n", 18.1, x + 0.6, "B")
+    x = mim("control", "outp", 6.35, x + 0.6, "B")
+    x = mim("control", "outn", 6.35, x + 0.6, "B")
+    x = mim("bias_cascode_p", "vss", 8.15, x + 0.6, "B")
+    x = rppd("vcm", "divider_upper", 0.5, 48, x + 0.6)
+    x = rppd("divider_upper", "divider_middle", 0.5, 48, x)
+    x = rppd("divider_middle", "bias_cascode_p", 0.5, 48, x)
+    x = rppd("bias_cascode_p", "vss", 0.5, 48, x)
+    x = rppd("first_p", "comp_p", 1, 8, x)
+    x = rppd("first_n", "comp_n", 1, 8, x)
+    right = max(x, row_a_end)
+
+    # SUMMING NODES
+    # sump and sumn come up from the array on TopMetal2 and drop straight onto the input gates and
+    # the top-plate switches, so they never share the channel with a bottom-plate or output wire.
+    for net, level, stem_x, gate, switch in (("sump", sump_level, sump_x, "xpinput_n", "xntop_p"),
+                                             ("sumn", sumn_level, sumn_x, "xpinput_p", "xntop_n")):
+        side = net[-1]
+        xs = strips[side] + [stem_x]
+        box(TOPMETAL1, min(xs) - 1.0, level - 1.0, max(xs) + 1.0, level + 1.0)
+        label(TOPMETAL1, net, min(xs), level)
+        gate_x, gate_y = pins[(gate, "g")]
+        switch_x, switch_y = pins[(switch, "d")]
+        stack(gate_x, gate_y, METAL2, TOPMETAL2)
+        stack(switch_x, switch_y, METAL2, TOPMETAL2)
+        box(TOPMETAL2, stem_x - 1.0, level - 1.0, stem_x + 1.0, gate_y + 1.0)
+        square(TOPVIA2, stem_x, level, 0.9)
+
+    # BOTTOM-PLATE BUSES
+    lowest = origin(-1, 0)[1] + 2.255 - 5 * 0.48 - 0.4
+    for net in BOTTOM_NETS:
+        x = bus_x(net)
+        upper = track_y[net] + 0.3 if net in track_y else top_edge + 8.0
+        box(METAL3, x - 0.3, lowest, x + 0.3, upper)
+        if net in track_y:
+            square(VIA3, x, track_y[net], 0.19)
+            track_reach[net].append(x)
+        else:
+            label(METAL3, net, x, top_edge + 7.5)
+
+    # TRACKS
+    for net in TRACKS:
+        reach = track_reach[net] or [ARRAY_LEFT, ARRAY_LEFT + 3.0]
+        box(METAL4, min(reach) - 0.3, track_y[net] - 0.15, max(reach) + 0.3, track_y[net] + 0.15)
+    ports = ["outp", "outn", "cf_p", "cf_n", "vcmi", "vcm", "iota", "phi1", "phi1_b", "phi1e", "phi1e_b",
+             "phi2", "phi2_b", "vdd", "vss"]
+    for net in ports:
+        label(METAL4, net, min(track_reach[net] or [ARRAY_LEFT]) + 0.1, track_y[net])
+    for net in ("control", "reference"):
+        label(METAL4, "xamplifier/" + net, min(track_reach[net]) + 0.1, track_y[net])
+
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    library.write_gds(OUTPUT)
+    width = right - BUS_LEFT
+    height = ROW_A + 27.0 - (array_top - 85.11)
+    print(f"mdac_core {width:.1f} x {height:.1f} um")
+
+
+main()
