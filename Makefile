@@ -1,7 +1,7 @@
 CORNER ?= typ
 JOBS ?= 8
 
-.PHONY: stage test tables stimulus signoff sim layout
+.PHONY: stage test tables stimulus signoff sim layout layout-plot
 
 # MAIN JOB
 stage:
@@ -26,6 +26,9 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 layout:
 	$(PYTHON_EXE) -c "import gdstk" 2>/dev/null || $(PYTHON_EXE) -m pip install -q gdstk
 	$(PYTHON_EXE) layout/mdac_core.py
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/mdac_core.gds doc/mdac_core_layout.png
 
 # SIGN-OFF
 signoff: layout

@@ -384,7 +384,6 @@ def main():
     x += 1.6
     x = mim("comp_p", "outp", 24.6, x, "A")
     x = mim("comp_n", "outn", 24.6, x + 0.6, "A")
-    row_a_end = x
 
     # ROW B: NMOS, CMFB CAPS AND RESISTORS
     mos("xntop_n", "nmos", 8, 0.13, 2, "sumn", "phi1e", "vcmi", sumn_x, "B", width=2.4, direct="d", anchor="d")
@@ -437,7 +436,6 @@ def main():
     x = rppd("bias_cascode_p", "vss", 0.5, 48, x)
     x = rppd("first_p", "comp_p", 1, 8, x)
     x = rppd("first_n", "comp_n", 1, 8, x)
-    right = max(x, row_a_end)
 
     # SUMMING NODES
     # sump and sumn come up from the array on TopMetal2 and drop straight onto the input gates and
@@ -480,9 +478,8 @@ def main():
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     library.write_gds(OUTPUT)
-    width = right - BUS_LEFT
-    height = ROW_A + 27.0 - (array_top - 85.11)
-    print(f"mdac_core {width:.1f} x {height:.1f} um")
+    (left, bottom), (right, upper) = top.bounding_box()
+    print(f"mdac_core {right - left:.1f} x {upper - bottom:.1f} um")
 
 
 main()

@@ -1,0 +1,10 @@
+import sys
+
+import klayout.lay as lay
+
+view = lay.LayoutView()
+view.load_layout(sys.argv[1], True)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.zoom_fit()
+view.save_image(sys.argv[2], 1200, 800)

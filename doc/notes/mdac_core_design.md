@@ -20,7 +20,7 @@ The core holds the OTA, the capacitor array of both sides, the top-plate switche
 
 The summing node carries 25 fF of estimated wiring besides the array. The ota_loop bench derives the capacitance outside the 51 array units from the Cf replica and the feedback factor: 212 to 230 fF across the corners, including the OTA input, the top-plate switch and the wiring. The feedback factor Cf / (Cs + Cf + Csh + Cpn + Cin) that follows is 0.271 to 0.280, against 0.26 in the plan with its 0.3 pF budget.
 
-Wire loads are cparasitic elements on every net, sized from the expected length at 0.1 to 0.2 fF/um. They come out when the core is drawn.
+These figures are from the schematic with estimated wire loads (cparasitic elements sized at 0.1 to 0.2 fF/um of expected length). The loads were removed from mdac_core and ota once the core was drawn, and the extracted layout now carries the wiring (MDAC core layout note).
 
 ## Ports
 

@@ -57,4 +57,4 @@ The supply current follows the bias cell's iota, which falls to about 14 uA at s
 
 - No .noise run, so the OTA noise share of the budget is not checked here.
 - No run at the crossings of the specification's ranges (fast and hot at low supply).
-- The phase margin after extraction is open until the core is drawn.
+- The table above is the schematic with estimated wiring. The extracted figures are in the MDAC core layout note.
