@@ -44,7 +44,7 @@ The ota_loop bench on the extracted core (`signoff run signoff/mdac_core.toml`):
 
 | figure | typ | slow_hot | slow_cold | fast_cold | typ, schematic |
 |---|---|---|---|---|---|
-| pm_deg | 70.67 | 69.69 | see below | 70.38 | 80.41 |
+| pm_deg | 70.67 | 69.69 | no result | 70.38 | 80.41 |
 | cm_pm_deg | 74.70 | 73.97 | | 74.40 | 75.96 |
 | unity_mhz | 42.44 | 32.54 | | 54.87 | 51.62 |
 | feedback_factor | 0.2332 | 0.2491 | | 0.2101 | 0.2798 |
@@ -65,6 +65,9 @@ The summing-node figure grows by far more than the extracted capacitance. We rer
 About 65 fF on each summing node moves summing_cap_ff by about 300 fF, and the couplings of the Cf bottom plates (cf_n to cs_n 307 fF, cf_n to csh_n 306 fF, from the shared tracks under each row) move it by a further 260 fF although they do not touch the summing node. We have not found why the figure reacts this strongly. The bench derives it from the loop gain and the Cf replica, so the next step is to check that derivation against a direct AC measurement of the summing-node admittance on the extracted netlist.
 
 ## Failures met
+
+**No operating point at slow_cold on the extracted core.** ota_loop at slow_cold stops its operating point with "source stepping failed" and falls back to a transient operating point, which had not finished after 17 CPU minutes. The same happens through `signoff sim signoff/stage.toml ota_loop --corner slow_cold -j 1`. Restoring pre_layout=1 on the extracted transistors did not help. The cause is not found yet, so the phase-margin row has no slow_cold figure on the extracted core.
+
 
 **Metal2 spacing between neighbouring devices.** The first GDS had 49 M2.b errors of 0.125 to 0.205 um between the terminal bars of adjacent transistors. The placement cursor gave each device its active origin, while the bars reach half the slot margin to the left of it. Each device is now placed by the left edge of its slot.
 
