@@ -97,8 +97,8 @@ def extent(cell, layer):
 # its tracks on Metal3 from above, row B (NMOS, CMFB caps, resistors) on Metal5 from below, so the
 # two never cross on one layer.
 TRACKS = [
-    "vss", "phi1e_b", "phi1e", "vcmi", "phi2", "phi2_b", "phi1", "phi1_b", "cf_p", "cf_n",
-    "outp", "outn", "drive_p", "drive_n", "load_p", "load_n", "load_control", "control_low",
+    "phi1e_b", "phi1e", "vcmi", "phi2", "phi2_b", "phi1", "phi1_b", "cf_p", "outp", "vss", "outn",
+    "cf_n", "drive_p", "drive_n", "load_p", "load_n", "load_control", "control_low",
     "reference_low", "control", "reference", "refresh_control_p", "refresh_control_n",
     "refresh_output_p", "refresh_output_n", "comp_p", "comp_n", "first_p", "first_n",
     "bias_n_low", "cascode_mid", "bias_n", "bias_cascode_n", "divider_upper", "divider_middle",
@@ -183,6 +183,82 @@ def mos(name, kind, w, l, ng, drain, gate, source, x, row, width=1.6, direct=(),
     return right + 0.6
 
 
+# MATCHED PAIRS
+# Two devices with a common source share one diffusion in two-finger units, in the order given
+# (ABBA for a common centroid), with a dummy finger at each end whose gate is tied to the source.
+# The first device's gates join above the fingers and the second's below, and the drains go to two
+# Metal2 bars at different heights. Returns the gate bars' ends: the first's right, the second's left.
+def interdigitated(kind, w, l, order, first, second, source, x, row, direct=False, margin=1.5):
+    units = len(order)
+    ng = 2 * units + 2
+    finger_w = round(w / (2 * order.count("a")) / 0.005) * 0.005
+    cell = kit_cell(kind, w=f"{finger_w * ng:.3f}u", l=f"{l}u", ng=ng)
+    active = extent(cell, ACTIV)
+    finger = active[3] - active[1]
+    x0 = x + margin
+    y = ROW_A if row == "A" else ROW_B - finger - 0.66
+    top.add(gdstk.Reference(cell, (x0, y)))
+    pitch = l + 0.38
+    left, right = x0 - margin, x0 + active[2] + margin
+    strip = lambda s: x0 + 0.15 + s * pitch
+    low = lambda f: x0 + 0.34 + f * pitch
+    bars = {"s": y + 0.22, "a": y + finger - 0.22, "b": y + finger / 2}
+    gates = {"a": y + finger + 0.38, "b": y - 0.38}
+    for level in bars.values():
+        box(METAL2, x0, level - 0.14, x0 + active[2], level + 0.14)
+
+    # diffusion strips
+    for index in range(ng + 1):
+        role = "s" if index % 2 == 1 or index in (0, ng) else order[index // 2 - 1]
+        square(METAL1, strip(index), bars[role], 0.31)
+        square(VIA1, strip(index), bars[role], 0.19)
+
+    # gates
+    vias = {"a": [], "b": []}
+    for unit, letter in enumerate(order):
+        f0, f1 = 2 * unit + 1, 2 * unit + 2
+        sign = 1 if letter == "a" else -1
+        edge = y + finger if letter == "a" else y
+        near, far = edge + sign * 0.10, edge + sign * 0.66
+        box(GATPOLY, low(f0), near, low(f1) + l, far)
+        for f in (f0, f1):
+            centre = low(f) + l / 2
+            box(CONT, centre - 0.08, edge + sign * 0.30, centre + 0.08, edge + sign * 0.46)
+        box(METAL1, low(f0), edge + sign * 0.24, low(f1) + l, edge + sign * 0.52)
+        middle = (low(f0) + low(f1) + l) / 2
+        square(VIA1, middle, gates[letter], 0.19)
+        vias[letter].append(middle)
+    ends = {"a": right, "b": left}
+    for letter in "ab":
+        xs = vias[letter] + [ends[letter]]
+        box(METAL2, min(xs) - 0.2, gates[letter] - 0.14, max(xs) + 0.2, gates[letter] + 0.14)
+
+    # dummy fingers, gate to the outer strip
+    for f, outer in ((0, 0), (ng - 1, ng)):
+        centre = low(f) + l / 2
+        box(GATPOLY, low(f), y + finger + 0.10, low(f) + l, y + finger + 0.66)
+        box(CONT, centre - 0.08, y + finger + 0.30, centre + 0.08, y + finger + 0.46)
+        box(METAL1, min(low(f), strip(outer) - 0.08), y + finger + 0.24, max(low(f) + l, strip(outer) + 0.08),
+            y + finger + 0.52)
+        box(METAL1, strip(outer) - 0.08, y + finger - 0.1, strip(outer) + 0.08, y + finger + 0.52)
+
+    # lifts
+    nets = {"s": source, "a": first[1], "b": second[1]}
+    span = active[2]
+    for index, role in enumerate("sab"):
+        px = x0 + span * (0.15 + 0.35 * index)
+        lift(px, bars[role], row)
+        vertical(nets[role], px, bars[role], row)
+    pins[(first[0], "g")] = (right, gates["a"])
+    pins[(second[0], "g")] = (left, gates["b"])
+    if not direct:
+        for letter, net in (("a", first[2]), ("b", second[2])):
+            px = x0 + span * (0.3 + 0.4 * (letter == "b"))
+            lift(px, gates[letter], row)
+            vertical(net, px, gates[letter], row)
+    return left, right
+
+
 def tap(net, x, row, well=False):
     y = ROW_A if row == "A" else ROW_B - 1.66
     box(ACTIV, x, y, x + 1.0, y + 1.0)
@@ -259,13 +335,21 @@ def rppd(first, second, w, l, x):
 # inner units are dummies with both plates on vss.
 PITCH_X, PITCH_Y = 7.5, 8.0
 SIDES = "pnnppnnppnnp"
-BOTTOM_NETS = ["cs_p", "cf_p", "csh_p", "pn_p", "pnw_p", "vss", "pnw_n", "pn_n", "csh_n", "cf_n", "cs_n"]
+BOTTOM_NETS = ["cs_p", "cf_p", "csh_p", "pn_p", "pnw_p", "pnw_n", "pn_n", "csh_n", "cf_n", "cs_n"]
+ROW_NETS = ["cs_p", "cf_p", "csh_p", "csh_n", "cf_n", "cs_n"]
+CENTRE_NETS = ["pn_p", "pnw_p", "pnw_n", "pn_n"]
+BUS_PITCH = 1.2
 BUS_LEFT = 0.0
-ARRAY_LEFT = BUS_LEFT + len(BOTTOM_NETS) * 1.2 + 1.3
+ARRAY_LEFT = BUS_LEFT + (len(BOTTOM_NETS) + 0.5) * BUS_PITCH + 1.3
 
 
 def bus_x(net):
-    return BUS_LEFT + 0.5 + BOTTOM_NETS.index(net) * 1.2
+    return BUS_LEFT + (BOTTOM_NETS.index(net) + 1) * BUS_PITCH
+
+
+def row_tracks(r):
+    nets = CENTRE_NETS if r == 4 else ROW_NETS
+    return {net: (k - (len(nets) - 1) / 2) * 1.0 for k, net in enumerate(nets)}
 
 
 def assign():
@@ -285,32 +369,56 @@ def assign():
     return units
 
 
+# Bottom-plate tracks run on Metal3 under a vss plane on Metal4, which is all that the Metal5 plates
+# see below them, and a vss line lies between every two tracks, so no bottom-plate net couples to
+# another. Each unit drops through one Via4 and one Via3 in a hole of the plane onto its own track.
 def array(bottom):
     units = assign()
     origin = lambda r, c: (ARRAY_LEFT + (c + 1) * PITCH_X, bottom + (r + 1) * PITCH_Y)
     cell = kit_cell("cmim", w="4.51u", l="4.51u")
     right = ARRAY_LEFT + 14 * PITCH_X - 2.99 + 0.6
+    plane_bottom = origin(-1, 0)[1] - 0.6
+    plane_top = origin(9, 0)[1] + 5.11
+    holes = []
     for r in range(-1, 10):
         _, oy = origin(r, 0)
         centre = oy + 2.255
-        for k, net in enumerate(BOTTOM_NETS):
-            y = centre + (k - 5) * 0.48
-            box(METAL4, BUS_LEFT, y - 0.13, right, y + 0.13)
-            square(VIA3, bus_x(net), y, 0.19)
+        tracks = row_tracks(r) if 0 <= r <= 8 else {}
+        for net, offset in tracks.items():
+            y = centre + offset
+            box(METAL3, bus_x(net) - 0.13, y - 0.13, right, y + 0.13)
+            square(VIA2, bus_x(net), y, 0.19)
+        if tracks:
+            for k in range(len(tracks) + 1):
+                y = centre + (k - len(tracks) / 2) * 1.0
+                box(METAL3, BUS_LEFT, y - 0.13, right, y + 0.13)
+                for x in [BUS_LEFT + 0.5 * BUS_PITCH + index * BUS_PITCH for index in range(len(BOTTOM_NETS) + 1)]:
+                    square(VIA2, x, y, 0.19)
+                    square(VIA3, x, y, 0.19)
+                square(VIA3, right - 0.3, y, 0.19)
         for c in range(-1, 13):
             ox, _ = origin(r, c)
             top.add(gdstk.Reference(cell, (ox, oy)))
             group = units.get((r, c), "vss")
-            net = "vss" if group == "vss" else group
-            square(VIA4, ox + 2.255, centre + (BOTTOM_NETS.index(net) - 5) * 0.48, 0.19)
-            if group != "vss":
-                square(TOPVIA2, ox + 2.255, centre, 0.9)
-            elif 0 <= r <= 8 and 0 <= c <= 11:
+            x = ox + 2.255
+            if group == "vss":
+                square(VIA4, x, centre, 0.19)
+            else:
+                y = centre + tracks[group]
+                square(VIA4, x, y, 0.19)
+                square(METAL4, x, y, 0.5)
+                square(VIA3, x, y, 0.19)
+                holes.append(gdstk.rectangle((x - 0.55, y - 0.55), (x + 0.55, y + 0.55)))
+                square(TOPVIA2, x, centre, 0.9)
+            if group == "vss" and 0 <= r <= 8 and 0 <= c <= 11:
                 box(METAL5, ox - 0.6, oy - 1.8, ox + 5.11, oy)
                 box(TOPMETAL1, ox + 1.2, oy - 1.92, ox + 3.31, oy + 0.5)
                 square(TOPVIA1, ox + 2.255, oy - 1.29, 0.42)
+    plane = gdstk.rectangle((BUS_LEFT, plane_bottom), (right, plane_top))
+    for shape in gdstk.boolean(plane, holes, "not", layer=METAL4[0], datatype=METAL4[1]):
+        top.add(shape)
 
-    # dummy ring, both plates joined all round and tied down through TopVia1 between units
+    # dummy ring, both plates joined all round
     ring = [(-1, c) for c in range(-1, 13)] + [(r, 12) for r in range(0, 10)]
     ring += [(9, c) for c in range(11, -2, -1)] + [(r, -1) for r in range(8, -1, -1)]
     for (r0, c0), (r1, c1) in zip(ring, ring[1:]):
@@ -329,20 +437,21 @@ def array(bottom):
         box(TOPMETAL2, x - 1.0, origin(0, c)[1] + 1.2, x + 1.0, level + 1.0)
         square(TOPVIA2, x, level, 0.9)
         xs[SIDES[c]].append(x)
-    return units, top_edge, sump_level, sumn_level, xs, origin
+    lowest = origin(0, 0)[1] + 2.255 - 3.0
+    return units, top_edge, sump_level, sumn_level, xs, origin, lowest
 
 
 def main():
     array_top = ROW_B - 12.0 - 7.0
-    units, top_edge, sump_level, sumn_level, strips, origin = array(array_top - 85.11)
+    units, top_edge, sump_level, sumn_level, strips, origin, lowest = array(array_top - 85.11)
     sump_x = strips["p"][0]
-    sumn_x = sump_x - 6.54
 
     # ROW A: PMOS AND MILLER CAPS
-    mos("xpinput_n", "pmos", 65.33, 0.3, 8, "pair_n", "sump", "tail", sump_x, "A", direct="g", anchor="g")
-    mos("xpinput_p", "pmos", 65.33, 0.3, 8, "pair_p", "sumn", "tail", sumn_x, "A", direct="g", anchor="g")
-    x = tap("tail", sump_x + 3.57, "A", well=True)
-    well(sumn_x - 3.6, x - 0.3)
+    pair_width = 18 * 0.68 + 0.3
+    sumn_x, _ = interdigitated("pmos", 65.33, 0.3, "abbaabba", ("xpinput_n", "pair_n", "sump"),
+                               ("xpinput_p", "pair_p", "sumn"), "tail", sump_x - pair_width - 3.0, "A", direct=True)
+    x = tap("tail", sump_x + 1.5, "A", well=True)
+    box(NWELL, sumn_x - 2.0, ROW_A - 1.2, x - 0.3, ROW_A + 16.5)
     x += 2.4
     start = x
     x = mos("xpcascode_p", "pmos", 112, 0.5, 8, "first_p", "bias_cascode_p", "pair_p", x, "A")
@@ -454,16 +563,23 @@ def main():
         square(TOPVIA2, stem_x, level, 0.9)
 
     # BOTTOM-PLATE BUSES
-    lowest = origin(-1, 0)[1] + 2.255 - 5 * 0.48 - 0.4
+    # Metal2, with a vss line between every two; the first vss line ties the plane to its track.
+    for index in range(len(BOTTOM_NETS) + 1):
+        x = BUS_LEFT + (index + 0.5) * BUS_PITCH
+        upper = track_y["vss"] + 0.3 if index == 0 else top_edge
+        box(METAL2, x - 0.13, lowest - 0.5, x + 0.13, upper)
+        if index == 0:
+            stack(x, track_y["vss"], METAL2, METAL4)
+            track_reach["vss"].append(x)
     for net in BOTTOM_NETS:
         x = bus_x(net)
         upper = track_y[net] + 0.3 if net in track_y else top_edge + 8.0
-        box(METAL3, x - 0.3, lowest, x + 0.3, upper)
+        box(METAL2, x - 0.19, lowest - 0.3, x + 0.19, upper)
         if net in track_y:
-            square(VIA3, x, track_y[net], 0.19)
+            stack(x, track_y[net], METAL2, METAL4)
             track_reach[net].append(x)
         else:
-            label(METAL3, net, x, top_edge + 7.5)
+            label(METAL2, net, x, top_edge + 7.5)
 
     # TRACKS
     for net in TRACKS:
