@@ -23,6 +23,10 @@ library = gdstk.Library("mdac_core")
 library.add(top)
 
 
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
 def box(layer, x0, y0, x1, y1):
     top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
 
@@ -105,7 +109,7 @@ TRACKS = [
     "bias_cascode_p", "vcm", "pair_p", "pair_n", "tail", "bias_feed", "iota", "vdd",
 ]
 CHANNEL_BOTTOM = 0.0
-TRACK_PITCH = 0.6
+TRACK_PITCH = 0.5
 track_y = {net: CHANNEL_BOTTOM + 0.6 + index * TRACK_PITCH for index, net in enumerate(TRACKS)}
 CHANNEL_TOP = CHANNEL_BOTTOM + 0.6 + len(TRACKS) * TRACK_PITCH
 track_reach = {net: [] for net in TRACKS}
@@ -122,6 +126,12 @@ def vertical(net, x, y, row):
         box(METAL5, x - 0.14, y - 0.2, x + 0.14, track_y[net] + 0.2)
         square(VIA4, x, track_y[net], 0.19)
     track_reach[net].append(x)
+
+
+def drop(x, y):
+    square(VIA2, x, y, 0.19)
+    pad(METAL3, VIA2, x, y)
+    square(VIA3, x, y, 0.19)
 
 
 def lift(x, y, row):
@@ -195,14 +205,14 @@ def interdigitated(kind, w, l, order, first, second, source, x, row, direct=Fals
     cell = kit_cell(kind, w=f"{finger_w * ng:.3f}u", l=f"{l}u", ng=ng)
     active = extent(cell, ACTIV)
     finger = active[3] - active[1]
-    x0 = x + margin
+    x0 = snap(x + margin)
     y = ROW_A if row == "A" else ROW_B - finger - 0.66
     top.add(gdstk.Reference(cell, (x0, y)))
     pitch = l + 0.38
     left, right = x0 - margin, x0 + active[2] + margin
     strip = lambda s: x0 + 0.15 + s * pitch
     low = lambda f: x0 + 0.34 + f * pitch
-    bars = {"s": y + 0.22, "a": y + finger - 0.22, "b": y + finger / 2}
+    bars = {"s": y + 0.22, "a": y + finger - 0.22, "b": snap(y + finger / 2)}
     gates = {"a": y + finger + 0.38, "b": y - 0.38}
     for level in bars.values():
         box(METAL2, x0, level - 0.14, x0 + active[2], level + 0.14)
@@ -225,7 +235,7 @@ def interdigitated(kind, w, l, order, first, second, source, x, row, direct=Fals
             centre = low(f) + l / 2
             box(CONT, centre - 0.08, edge + sign * 0.30, centre + 0.08, edge + sign * 0.46)
         box(METAL1, low(f0), edge + sign * 0.24, low(f1) + l, edge + sign * 0.52)
-        middle = (low(f0) + low(f1) + l) / 2
+        middle = snap((low(f0) + low(f1) + l) / 2)
         square(VIA1, middle, gates[letter], 0.19)
         vias[letter].append(middle)
     ends = {"a": right, "b": left}
@@ -246,14 +256,14 @@ def interdigitated(kind, w, l, order, first, second, source, x, row, direct=Fals
     nets = {"s": source, "a": first[1], "b": second[1]}
     span = active[2]
     for index, role in enumerate("sab"):
-        px = x0 + span * (0.15 + 0.35 * index)
+        px = snap(x0 + span * (0.15 + 0.35 * index))
         lift(px, bars[role], row)
         vertical(nets[role], px, bars[role], row)
     pins[(first[0], "g")] = (right, gates["a"])
     pins[(second[0], "g")] = (left, gates["b"])
     if not direct:
         for letter, net in (("a", first[2]), ("b", second[2])):
-            px = x0 + span * (0.3 + 0.4 * (letter == "b"))
+            px = snap(x0 + span * (0.3 + 0.4 * (letter == "b")))
             lift(px, gates[letter], row)
             vertical(net, px, gates[letter], row)
     return left, right
@@ -335,7 +345,7 @@ def rppd(first, second, w, l, x):
 # inner units are dummies with both plates on vss.
 PITCH_X, PITCH_Y = 7.5, 8.0
 SIDES = "pnnppnnppnnp"
-BOTTOM_NETS = ["cs_p", "cf_p", "csh_p", "pn_p", "pnw_p", "pnw_n", "pn_n", "csh_n", "cf_n", "cs_n"]
+BOTTOM_NETS = ["cf_p", "cf_n", "cs_p", "csh_p", "pn_p", "pnw_p", "pnw_n", "pn_n", "csh_n", "cs_n"]
 ROW_NETS = ["cs_p", "cf_p", "csh_p", "csh_n", "cf_n", "cs_n"]
 CENTRE_NETS = ["pn_p", "pnw_p", "pnw_n", "pn_n"]
 BUS_PITCH = 1.2
@@ -386,7 +396,8 @@ def array(bottom):
         tracks = row_tracks(r) if 0 <= r <= 8 else {}
         for net, offset in tracks.items():
             y = centre + offset
-            box(METAL3, bus_x(net) - 0.13, y - 0.13, right, y + 0.13)
+            end = max(origin(r, c)[0] for c in range(12) if units.get((r, c)) == net) + 2.255 + 0.3
+            box(METAL3, bus_x(net) - 0.2, y - 0.13, end, y + 0.13)
             square(VIA2, bus_x(net), y, 0.19)
         if tracks:
             for k in range(len(tracks) + 1):
@@ -429,7 +440,7 @@ def array(bottom):
 
     # summing strips and buses
     top_edge = origin(9, 0)[1] + 5.11
-    sump_level, sumn_level = top_edge + 2.2, top_edge + 6.0
+    sump_level, sumn_level = top_edge + 2.2, top_edge + 9.12
     xs = {"p": [], "n": []}
     for c in range(12):
         x = origin(0, c)[0] + 2.255
@@ -442,12 +453,12 @@ def array(bottom):
 
 
 def main():
-    array_top = ROW_B - 12.0 - 7.0
+    array_top = ROW_B - 12.0 - 10.2
     units, top_edge, sump_level, sumn_level, strips, origin, lowest = array(array_top - 85.11)
     sump_x = strips["p"][0]
 
     # ROW A: PMOS AND MILLER CAPS
-    pair_width = 18 * 0.68 + 0.3
+    pair_width = snap(18 * 0.68 + 0.3)
     sumn_x, _ = interdigitated("pmos", 65.33, 0.3, "abbaabba", ("xpinput_n", "pair_n", "sump"),
                                ("xpinput_p", "pair_p", "sumn"), "tail", sump_x - pair_width - 3.0, "A", direct=True)
     x = tap("tail", sump_x + 1.5, "A", well=True)
@@ -549,6 +560,8 @@ def main():
     # SUMMING NODES
     # sump and sumn come up from the array on TopMetal2 and drop straight onto the input gates and
     # the top-plate switches, so they never share the channel with a bottom-plate or output wire.
+    # The stems climb on either side of the input pair, and a vss line on TopMetal1 runs between the
+    # two buses; it reaches the dummy ring at the right-hand corner.
     for net, level, stem_x, gate, switch in (("sump", sump_level, sump_x, "xpinput_n", "xntop_p"),
                                              ("sumn", sumn_level, sumn_x, "xpinput_p", "xntop_n")):
         side = net[-1]
@@ -561,22 +574,27 @@ def main():
         stack(switch_x, switch_y, METAL2, TOPMETAL2)
         box(TOPMETAL2, stem_x - 1.0, level - 1.0, stem_x + 1.0, gate_y + 1.0)
         square(TOPVIA2, stem_x, level, 0.9)
+    corner_x = origin(9, 12)[0] + 2.255
+    shield_y = top_edge + 5.66
+    box(TOPMETAL1, min(strips["p"]) - 1.5, shield_y - 0.82, corner_x + 0.82, shield_y + 0.82)
+    box(TOPMETAL1, corner_x - 0.82, origin(9, 12)[1] + 2.0, corner_x + 0.82, shield_y)
 
     # BOTTOM-PLATE BUSES
-    # Metal2, with a vss line between every two; the first vss line ties the plane to its track.
+    # Metal2, with a vss line between every two. The first three vss lines flank the Cf buses up to the
+    # channel and tie the plane to the vss track.
     for index in range(len(BOTTOM_NETS) + 1):
         x = BUS_LEFT + (index + 0.5) * BUS_PITCH
-        upper = track_y["vss"] + 0.3 if index == 0 else top_edge
+        upper = track_y["vss"] + 0.3 if index < 3 else top_edge
         box(METAL2, x - 0.13, lowest - 0.5, x + 0.13, upper)
-        if index == 0:
-            stack(x, track_y["vss"], METAL2, METAL4)
+        if index < 3:
+            drop(x, track_y["vss"])
             track_reach["vss"].append(x)
     for net in BOTTOM_NETS:
         x = bus_x(net)
         upper = track_y[net] + 0.3 if net in track_y else top_edge + 8.0
         box(METAL2, x - 0.19, lowest - 0.3, x + 0.19, upper)
         if net in track_y:
-            stack(x, track_y[net], METAL2, METAL4)
+            drop(x, track_y[net])
             track_reach[net].append(x)
         else:
             label(METAL2, net, x, top_edge + 7.5)
@@ -584,7 +602,7 @@ def main():
     # TRACKS
     for net in TRACKS:
         reach = track_reach[net] or [ARRAY_LEFT, ARRAY_LEFT + 3.0]
-        box(METAL4, min(reach) - 0.3, track_y[net] - 0.15, max(reach) + 0.3, track_y[net] + 0.15)
+        box(METAL4, min(reach) - 0.3, track_y[net] - 0.13, max(reach) + 0.3, track_y[net] + 0.13)
     ports = ["outp", "outn", "cf_p", "cf_n", "vcmi", "vcm", "iota", "phi1", "phi1_b", "phi1e", "phi1e_b",
              "phi2", "phi2_b", "vdd", "vss"]
     for net in ports:
