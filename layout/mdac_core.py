@@ -113,6 +113,7 @@ TRACK_PITCH = 0.5
 track_y = {net: CHANNEL_BOTTOM + 0.6 + index * TRACK_PITCH for index, net in enumerate(TRACKS)}
 CHANNEL_TOP = CHANNEL_BOTTOM + 0.6 + len(TRACKS) * TRACK_PITCH
 track_reach = {net: [] for net in TRACKS}
+risers = []
 
 ROW_A = CHANNEL_TOP + 1.2
 ROW_B = CHANNEL_BOTTOM - 1.4
@@ -125,6 +126,7 @@ def vertical(net, x, y, row):
     else:
         box(METAL5, x - 0.14, y - 0.2, x + 0.14, track_y[net] + 0.2)
         square(VIA4, x, track_y[net], 0.19)
+        risers.append(x)
     track_reach[net].append(x)
 
 
@@ -289,6 +291,56 @@ def well(x0, x1):
     box(NWELL, x0, ROW_A - 0.6, x1, ROW_A + 16.5)
 
 
+# BAND BELOW ROW B
+# The caps and resistors of row B hang beside the array, below a small channel of their own whose
+# Metal4 tracks lead to Metal5 risers just past the end of row B, since row B's own risers leave no
+# room between them.
+BAND = 15.5
+SUB_TOP = ROW_B - 8.0
+sub_reach = {}
+band_risers = []
+
+
+def sub_y(net):
+    if net not in sub_reach:
+        sub_reach[net] = []
+    return SUB_TOP - list(sub_reach).index(net) * 0.5
+
+
+def band_drop(net, x, y):
+    level = sub_y(net)
+    box(METAL5, x - 0.14, y - 0.2, x + 0.14, level + 0.2)
+    square(VIA4, x, level, 0.19)
+    sub_reach[net].append(x)
+
+
+def band_rise():
+    for index, net in enumerate(sub_reach):
+        x, level = band_risers[index], sub_y(net)
+        vertical(net, x, level, "B")
+        square(VIA4, x, level, 0.19)
+        reach = sub_reach[net] + [x]
+        box(METAL4, min(reach) - 0.3, level - 0.13, max(reach) + 0.3, level + 0.13)
+
+
+def free(x):
+    return all(abs(x - riser) >= 0.6 for riser in band_risers)
+
+
+def clear(x, offsets):
+    while not all(free(x + offset) for offset in offsets):
+        x += 0.1
+    return snap(x)
+
+
+def spot(start, stop):
+    step = 0.1 if stop > start else -0.1
+    for index in range(int(abs(stop - start) / 0.1) + 1):
+        if free(start + index * step):
+            return snap(start + index * step)
+    return None
+
+
 # CAPACITORS
 # Row A caps reach down to Metal3, row B caps up on Metal5. The top plate leaves the MIM on
 # TopMetal1 and drops to a Metal5 island through TopVia1.
@@ -308,15 +360,21 @@ def mim(top_net, bottom_net, size, x, row):
         stack(island_x, level, METAL3, METAL5)
         vertical(top_net, island_x, level, row)
     else:
-        y = ROW_B - 2.6 - size
+        while True:
+            bottom_x = spot(x + 0.2, x + min(size / 2 - 1.5, 2.0))
+            island_x = spot(x + size - 1.25, x + max(size / 2 + 0.5, size - 3.5))
+            if bottom_x is not None and island_x is not None:
+                break
+            x = snap(x + 0.1)
+        y = ROW_B - 2.6 - BAND - size
         top.add(gdstk.Reference(cell, (x, y)))
-        bottom_x, island_x, level = x + 0.2, x + size - 1.25, ROW_B - 1.0
+        level = ROW_B - 1.0 - BAND
         box(METAL5, bottom_x - 0.14, y + size, bottom_x + 0.14, level)
-        vertical(bottom_net, bottom_x, level, row)
+        band_drop(bottom_net, bottom_x, level)
         square(METAL5, island_x, level, 0.62)
         square(TOPVIA1, island_x, level, 0.42)
         box(TOPMETAL1, island_x - 0.84, y + size - 0.6, island_x + 0.84, level + 0.63)
-        vertical(top_net, island_x, level, row)
+        band_drop(top_net, island_x, level)
     return x + size + 2.0
 
 
@@ -324,18 +382,19 @@ def mim(top_net, bottom_net, size, x, row):
 # Hung below row B. The far end jogs 1 um aside on Metal2 before it climbs, clear of the near end.
 def rppd(first, second, w, l, x):
     cell = kit_cell("rppd", w=f"{w}u", l=f"{l}u", b=0)
-    y = ROW_B - 1.6 - l - 0.43
+    x = clear(x, [w / 2, w / 2 + 1.0])
+    y = ROW_B - 1.6 - BAND - l - 0.43
     top.add(gdstk.Reference(cell, (x, y)))
     middle = x + w / 2
     near, far = y + l + 0.28, y - 0.28
     square(VIA1, middle, near, 0.19)
     box(METAL2, middle - 0.3, near - 0.15, middle + 0.3, near + 0.15)
     stack(middle, near, METAL2, METAL5)
-    vertical(first, middle, near, "B")
+    band_drop(first, middle, near)
     square(VIA1, middle, far, 0.19)
     box(METAL2, middle - 0.3, far - 0.15, middle + 1.3, far + 0.15)
     stack(middle + 1.0, far, METAL2, METAL5)
-    vertical(second, middle + 1.0, far, "B")
+    band_drop(second, middle + 1.0, far)
     return x + w + 2.2
 
 
@@ -544,18 +603,20 @@ def main():
         x = mos(f"xnshare_control_{side}", "nmos", 1, 0.13, 1, f"refresh_control_{side}", "phi1", "control", x, "B")
         x = mos(f"xnrefresh_control_{side}", "nmos", 1, 0.13, 1, f"refresh_control_{side}", "phi2", "reference", x, "B")
     x = tap("vss", x + 0.2, "B")
-    x = max(x, ARRAY_LEFT + 14 * PITCH_X) + 1.0
-    x = mim("refresh_control_p", "refresh_output_p", 18.1, x, "B")
-    x = mim("refresh_control_n", "refresh_output_n", 18.1, x + 0.6, "B")
-    x = mim("control", "outp", 6.35, x + 0.6, "B")
-    x = mim("control", "outn", 6.35, x + 0.6, "B")
-    x = mim("bias_cascode_p", "vss", 8.15, x + 0.6, "B")
-    x = rppd("vcm", "divider_upper", 0.5, 48, x + 0.6)
+    band_risers.extend(snap(max(risers) + 0.8 + index * 0.6) for index in range(16))
+    x = ARRAY_LEFT + 14 * PITCH_X + 1.0
+    x = rppd("vcm", "divider_upper", 0.5, 48, x)
     x = rppd("divider_upper", "divider_middle", 0.5, 48, x)
     x = rppd("divider_middle", "bias_cascode_p", 0.5, 48, x)
     x = rppd("bias_cascode_p", "vss", 0.5, 48, x)
     x = rppd("first_p", "comp_p", 1, 8, x)
     x = rppd("first_n", "comp_n", 1, 8, x)
+    x = mim("refresh_control_p", "refresh_output_p", 18.1, x + 0.6, "B")
+    x = mim("refresh_control_n", "refresh_output_n", 18.1, x + 0.6, "B")
+    x = mim("control", "outp", 6.35, x + 0.6, "B")
+    x = mim("control", "outn", 6.35, x + 0.6, "B")
+    x = mim("bias_cascode_p", "vss", 8.15, x + 0.6, "B")
+    band_rise()
 
     # SUMMING NODES
     # sump and sumn come up from the array on TopMetal2 and drop straight onto the input gates and
