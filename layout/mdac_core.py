@@ -299,6 +299,7 @@ BAND = 15.5
 SUB_TOP = ROW_B - 8.0
 sub_reach = {}
 band_risers = []
+islands = []
 
 
 def sub_y(net):
@@ -375,7 +376,44 @@ def mim(top_net, bottom_net, size, x, row):
         square(TOPVIA1, island_x, level, 0.42)
         box(TOPMETAL1, island_x - 0.84, y + size - 0.6, island_x + 0.84, level + 0.63)
         band_drop(top_net, island_x, level)
+        islands.append(island_x)
     return x + size + 2.0
+
+
+# Caps below the band reach their tracks on TopMetal2 over the band, through a stack that lands on the
+# track clear of the band's drops and TopMetal1 islands.
+def mim_low(top_net, bottom_net, size, x, y_top):
+    cell = kit_cell("cmim", w=f"{size}u", l=f"{size}u")
+    top.add(gdstk.Reference(cell, (x, y_top - size)))
+    level = y_top + 2.5
+    starts = {bottom_net: x + 1.0, top_net: x + size - 2.0}
+    for net, start in starts.items():
+        sub = sub_y(net)
+        px = start
+        while (any(abs(px - other) < 0.8 for other in sub_reach_all())
+               or any(abs(px - island) < 3.6 for island in islands)):
+            px += 0.1 if net == bottom_net else -0.1
+        px = snap(px)
+        if net == bottom_net:
+            box(METAL5, px - 0.31, y_top, px + 0.31, level + 0.31)
+            square(TOPVIA1, px, level, 0.42)
+            square(TOPMETAL1, px, level, 1.9)
+        else:
+            box(TOPMETAL1, px - 0.95, y_top - 1.0, px + 0.95, level + 0.95)
+        square(TOPVIA2, px, level, 0.9)
+        box(TOPMETAL2, px - 1.0, level - 1.0, px + 1.0, sub + 1.0)
+        square(TOPVIA2, px, sub, 0.9)
+        square(TOPMETAL1, px, sub, 1.9)
+        square(TOPVIA1, px, sub, 0.42)
+        square(METAL5, px, sub, 0.62)
+        square(VIA4, px, sub, 0.19)
+        sub_reach[net].append(px)
+        islands.append(px)
+    return x + size + 3.0
+
+
+def sub_reach_all():
+    return [x for reach in sub_reach.values() for x in reach] + band_risers
 
 
 # RESISTORS
@@ -561,8 +599,6 @@ def main():
     x = tap("vdd", x, "A", well=True)
     well(start - 0.6, x - 0.3)
     x += 1.6
-    x = mim("comp_p", "outp", 24.6, x, "A")
-    x = mim("comp_n", "outn", 24.6, x + 0.6, "A")
 
     # ROW B: NMOS, CMFB CAPS AND RESISTORS
     mos("xntop_n", "nmos", 8, 0.13, 2, "sumn", "phi1e", "vcmi", sumn_x, "B", width=2.4, direct="d", anchor="d")
@@ -616,6 +652,9 @@ def main():
     x = mim("control", "outp", 6.35, x + 0.6, "B")
     x = mim("control", "outn", 6.35, x + 0.6, "B")
     x = mim("bias_cascode_p", "vss", 8.15, x + 0.6, "B")
+    low_top = ROW_B - 2.6 - BAND - 18.1 - 0.6 - 4.8
+    x = mim_low("comp_p", "outp", 24.6, ARRAY_LEFT + 14 * PITCH_X + 19.0, low_top)
+    x = mim_low("comp_n", "outn", 24.6, x, low_top)
     band_rise()
 
     # SUMMING NODES
