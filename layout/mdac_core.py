@@ -97,13 +97,13 @@ def extent(cell, layer):
 
 
 # CHANNEL
-# Every net between the rows has one Metal4 track in the channel. Row A (PMOS, Miller caps) reaches
-# its tracks on Metal3 from above, row B (NMOS, CMFB caps, resistors) on Metal5 from below, so the
-# two never cross on one layer.
+# Every net between the rows has one Metal4 track in the channel. Row A (PMOS) reaches its tracks on
+# Metal3 from above, row B (NMOS, and the caps and resistors beside the array) on Metal5 from below,
+# so the two never cross on one layer.
 TRACKS = [
     "phi1e_b", "phi1e", "vcmi", "phi2", "phi2_b", "phi1", "phi1_b", "cf_p", "outp", "vss", "outn",
     "cf_n", "drive_p", "drive_n", "load_p", "load_n", "load_control", "control_low",
-    "reference_low", "control", "reference", "refresh_control_p", "refresh_control_n",
+    "control", "reference_low", "reference", "refresh_control_p", "refresh_control_n",
     "refresh_output_p", "refresh_output_n", "comp_p", "comp_n", "first_p", "first_n",
     "bias_n_low", "cascode_mid", "bias_n", "bias_cascode_n", "divider_upper", "divider_middle",
     "bias_cascode_p", "vcm", "pair_p", "pair_n", "tail", "bias_feed", "iota", "vdd",
@@ -295,17 +295,20 @@ def well(x0, x1):
 # The caps and resistors of row B hang beside the array, below a small channel of their own whose
 # Metal4 tracks lead to Metal5 risers just past the end of row B, since row B's own risers leave no
 # room between them.
-BAND = 15.5
+BAND = 18.0
 SUB_TOP = ROW_B - 8.0
-sub_reach = {}
+SUB_TRACKS = [
+    "vcm", "divider_upper", "divider_middle", "bias_cascode_p", "vss", "first_p", "comp_p", "shield_1",
+    "first_n", "comp_n", "shield_2", "refresh_output_p", "refresh_control_p", "shield_3", "refresh_output_n",
+    "refresh_control_n", "shield_4", "outp", "control", "outn",
+]
+sub_reach = {net: [] for net in SUB_TRACKS}
 band_risers = []
 islands = []
 
 
 def sub_y(net):
-    if net not in sub_reach:
-        sub_reach[net] = []
-    return SUB_TOP - list(sub_reach).index(net) * 0.5
+    return SUB_TOP - SUB_TRACKS.index(net) * 0.5
 
 
 def band_drop(net, x, y):
@@ -316,11 +319,12 @@ def band_drop(net, x, y):
 
 
 def band_rise():
-    for index, net in enumerate(sub_reach):
+    band = [x for reach in sub_reach.values() for x in reach]
+    for index, net in enumerate(SUB_TRACKS):
         x, level = band_risers[index], sub_y(net)
-        vertical(net, x, level, "B")
+        vertical("vss" if net.startswith("shield") else net, x, level, "B")
         square(VIA4, x, level, 0.19)
-        reach = sub_reach[net] + [x]
+        reach = sub_reach[net] + [x] + ([min(band), max(band)] if net.startswith("shield") else [])
         box(METAL4, min(reach) - 0.3, level - 0.13, max(reach) + 0.3, level + 0.13)
 
 
@@ -639,7 +643,7 @@ def main():
         x = mos(f"xnshare_control_{side}", "nmos", 1, 0.13, 1, f"refresh_control_{side}", "phi1", "control", x, "B")
         x = mos(f"xnrefresh_control_{side}", "nmos", 1, 0.13, 1, f"refresh_control_{side}", "phi2", "reference", x, "B")
     x = tap("vss", x + 0.2, "B")
-    band_risers.extend(snap(max(risers) + 0.8 + index * 0.6) for index in range(16))
+    band_risers.extend(snap(max(risers) + 0.8 + index * 0.6) for index in range(len(SUB_TRACKS)))
     x = ARRAY_LEFT + 14 * PITCH_X + 1.0
     x = rppd("vcm", "divider_upper", 0.5, 48, x)
     x = rppd("divider_upper", "divider_middle", 0.5, 48, x)
