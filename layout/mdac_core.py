@@ -254,20 +254,23 @@ def interdigitated(kind, w, l, order, first, second, source, x, row, direct=Fals
             y + finger + 0.52)
         box(METAL1, strip(outer) - 0.08, y + finger - 0.1, strip(outer) + 0.08, y + finger + 0.52)
 
-    # lifts
+    # lifts, each gate's at the via of its own bar farthest from the other lifts
     nets = {"s": source, "a": first[1], "b": second[1]}
     span = active[2]
+    taken = []
     for index, role in enumerate("sab"):
         px = snap(x0 + span * (0.15 + 0.35 * index))
         lift(px, bars[role], row)
         vertical(nets[role], px, bars[role], row)
+        taken.append(px)
     pins[(first[0], "g")] = (right, gates["a"])
     pins[(second[0], "g")] = (left, gates["b"])
     if not direct:
         for letter, net in (("a", first[2]), ("b", second[2])):
-            px = snap(x0 + span * (0.3 + 0.4 * (letter == "b")))
+            px = max(vias[letter], key=lambda v: min(abs(v - t) for t in taken))
             lift(px, gates[letter], row)
             vertical(net, px, gates[letter], row)
+            taken.append(px)
     return left, right
 
 
@@ -593,9 +596,11 @@ def main():
         x = mos(f"xpshare_control_{side}", "pmos", 2, 0.13, 1, f"refresh_control_{side}", "phi1_b", "control", x, "A")
         x = mos(f"xprefresh_control_{side}", "pmos", 2, 0.13, 1, f"refresh_control_{side}", "phi2_b", "reference", x, "A")
     x = tap("vdd", x, "A", well=True)
-    x = mos("xpload_p", "pmos", 60, 0.5, 10, "outp", "iota", "vdd", x, "A")
     x = mos("xptail", "pmos", 84, 0.5, 14, "tail", "iota", "vdd", x, "A")
-    x = mos("xpload_n", "pmos", 60, 0.5, 10, "outn", "iota", "vdd", x, "A")
+    # five units a side leave the centre pair split
+    _, x = interdigitated("pmos", 60, 0.5, "abbabaabba", ("xpload_p", "outp", "iota"), ("xpload_n", "outn", "iota"),
+                          "vdd", x, "A", margin=0.6)
+    x += 0.6
     x = tap("vdd", x, "A", well=True)
     x = mos("xpflip_p", "pmos", 152, 0.13, 16, "cf_p", "phi2_b", "outp", x, "A")
     x = mos("xpflip_n", "pmos", 152, 0.13, 16, "cf_n", "phi2_b", "outn", x, "A")
@@ -622,8 +627,9 @@ def main():
     x = mos("xncontrol_n", "nmos", 6, 1, 2, "load_n", "load_control", "vss", x, "B")
     x = tap("vss", x + 0.2, "B")
     x = mos("xnreset_first", "nmos", 1, 0.13, 1, "first_p", "phi1", "first_n", x, "B")
-    x = mos("xndrive_p", "nmos", 32, 0.5, 4, "drive_p", "first_p", "vss", x, "B")
-    x = mos("xndrive_n", "nmos", 32, 0.5, 4, "drive_n", "first_n", "vss", x, "B")
+    _, x = interdigitated("nmos", 32, 0.5, "abba", ("xndrive_p", "drive_p", "first_p"),
+                          ("xndrive_n", "drive_n", "first_n"), "vss", x, "B", margin=0.6)
+    x += 0.6
     x = tap("vss", x + 0.2, "B")
     x = mos("xncascode_out_p", "nmos", 32, 0.5, 8, "outp", "bias_cascode_n", "drive_p", x, "B")
     x = mos("xncascode_out_n", "nmos", 32, 0.5, 8, "outn", "bias_cascode_n", "drive_n", x, "B")
