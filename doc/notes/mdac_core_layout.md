@@ -6,12 +6,25 @@ The core is drawn by layout/mdac_core.py (`make layout`), which takes every devi
 
 ## Floorplan
 
-- Row A, at the top, holds every PMOS and the two Miller caps. Each bulk has its own NWell: tail (input pair), pair_p, pair_n and bias_feed, then one vdd well for the rest.
-- Row B holds every NMOS with substrate taps between groups, then the CMFB caps, the cascode decoupling cap and the rppd resistors, which hang below the row beside the array.
-- Between the rows a channel carries one Metal4 track per net. Row A reaches its tracks on Metal3 from above and row B on Metal5 from below, so the two never meet on one layer.
-- The capacitor array sits under row B, with its bottom-plate buses on Metal3 along its left edge.
+- Row A, at the top, holds every PMOS. Each bulk has its own NWell: tail (input pair), pair_p, pair_n and bias_feed, then one vdd well for the rest.
+- Row B holds every NMOS with substrate taps between groups.
+- Between the rows a channel carries one Metal4 track per net at 0.5 um pitch. Row A reaches its tracks on Metal3 from above and row B on Metal5 from below, so the two never meet on one layer.
+- The capacitor array sits under row B, with its bottom-plate buses on Metal2 along its left edge.
+- Beside the array, under row B, a band holds the divider and zero resistors, the refresh, sense and decoupling caps, and below them the two Miller caps. Row B's own risers stand too close for the band's to pass between them, so the band has a small channel of its own: Metal4 tracks that lead to Metal5 risers just past the end of row B. Vss tracks lie between the p and n groups of that channel. The Miller caps reach it on TopMetal2 over the band.
 
 Each transistor keeps the finger count of the schematic. A poly bar joins the gates above the fingers, the even diffusion strips go to a Metal2 bar low in the active area and the odd strips to one high in it.
+
+## Matched pairs
+
+The input pair, the second-stage drivers and the output loads share one diffusion a pair, in two-finger units with a dummy finger at each end:
+
+| pair | order of units | dummies |
+|---|---|---|
+| xpinput_n, xpinput_p | a b b a a b b a | gate on tail |
+| xndrive_p, xndrive_n | a b b a | gate on vss |
+| xpload_p, xpload_n | a b b a b a a b b a | gate on vdd |
+
+The first device's gates join above the fingers and the second's below, and the two drains go to Metal2 bars at different heights. The loads have five units a side, so the centre pair is split and their centroids lie 0.1 unit apart. Each dummy finger's gate is tied to the outer diffusion strip, which is the source, so LVS drops it as a shorted dummy. The first-stage cascodes and loads stay as separate devices: the PMOS cascodes sit in wells of their own and the NMOS ones share neither source nor drain.
 
 ## Capacitor array
 
@@ -20,54 +33,96 @@ The active units form 12 columns by 9 rows inside a ring of dummy units, at 7.5 
 - Columns alternate sides as p n n p p n n p p n n p, so each side is symmetric about the array centre.
 - Within a side every group takes a unit and its mirror through the centre, so Cs, Cf, Csh and Cpn of both sides share one centroid. The rows below the centre cycle Cs, Cf and Csh diagonally.
 - The single 3Vref/16 unit of each side (pnw) has no mirror partner. It sits next to the centre, 0.5 pitch (n) and 1.5 pitch (p) off it, and its mirror position holds a dummy.
-- The ring and six inner positions are dummies. Both plates go to vss, the top plate through TopVia1 to the bottom plate. LVS drops them as shorted dummies, so the schematic does not list them.
-- Every row has the same eleven Metal4 bottom-plate tracks under it, and every unit drops onto its own track with one Via4, so each unit sees the same wiring.
-- Top plates rise through TopVia2 onto one TopMetal2 strip per column. The strips end on two TopMetal1 buses above the array, and sump and sumn reach the input gates and the top-plate switches on TopMetal2 stems.
-- Bottom-plate wiring stays on Metal3 and Metal4 under the Metal5 plates, and the summing-node wiring stays on the top metals, so the two never run side by side.
+- The ring and six inner positions are dummies. Both plates go to vss, the top plate through TopVia1 to the bottom plate and the bottom plate through Via4 to the plane below. LVS drops them as shorted dummies, so the schematic does not list them.
+- Under the Metal5 bottom plates lies a vss plane on Metal4. Below it each row carries one Metal3 track per group present in the row (six, or four in the centre row), with a vss line between every two tracks. Every unit drops through one Via4 and one Via3, in a hole of the plane, onto its own track, so each unit sees the same wiring and no plate lies over another group's track.
+- The tracks end on Metal2 buses at the left edge, again with a vss line between every two; the Cf buses come first and rise to the channel between vss lines.
+- Top plates rise through TopVia2 onto one TopMetal2 strip per column. The strips end on two TopMetal1 buses above the array, 7 um apart with a vss line on TopMetal1 between them. The sump stem rises from the bus to the right of the input pair and the sumn stem to its left, 15.5 um apart.
 
 ## Results
 
-| figure | value | run |
-|---|---|---|
-| DRC, the kit's KLayout deck, one thread | 0 errors | `signoff run signoff/mdac_core.toml` |
-| LVS | match | same run |
-| bounding box | 235.5 um x 161.5 um | the GDS of `make layout` |
-| mdac_core.area_um2 | 39002 | same run |
+| figure | first cut | now | run |
+|---|---|---|---|
+| DRC, the kit's KLayout deck, one thread | 0 errors | 0 errors | `signoff run signoff/mdac_core.toml` |
+| LVS | match | match, 171 devices and 25 ports | same run |
+| planted fault layout_sumn_stem_open | caught by LVS | caught by LVS | same run |
+| bounding box | 235.5 um x 161.5 um | 212.4 um x 149.1 um | the GDS of `make layout` |
+| mdac_core.area_um2 | 39002 | 31678 | `signoff run signoff/mdac_core.toml` |
+| mdac_core.wiring_fF | 4689 | 3867 | the same run now; the sum of the first cut's extracted netlist before |
+| cf_n to cs_n, cf_n to csh_n | 307 fF, 306 fF | 3.1 fF, 3.1 fF | `signoff extract signoff/mdac_core.toml mdac_core` |
+| largest coupling between two bottom-plate nets | 307 fF | 3.5 fF (cs_n to csh_n) | same |
 
-The core is about 1.7 times the 150 um x 150 um plan. The channel and the two rows are wider than the array, and the space beside the array under the right half of row B holds only the CMFB caps and the resistors.
+The whole run took 1 min 36 s of wall time and 2 min 47 s of CPU (user) with -j 2, of which DRC 60 s, the four ota_loop corners 89 s and the fault 5 s.
+
+The core is still 1.4 times the 150 um x 150 um plan. Row A and row B are each about 150 um long with the channel between them, and the band beside the array makes the width; the space under the band, right of the array, is empty.
 
 ## Summing node after extraction
 
-Magic's capacitance-only extraction puts 97 fF of wiring on sump and 87 fF on sumn, against 25 fF each in the old estimate. Of it, 32.8 fF lies between sump and sumn, 32.8 fF (sump) and 23.1 fF (sumn) to vss, and about 5.6 fF to each bottom-plate group of the same side.
+Magic's capacitance-only extraction (`signoff extract signoff/mdac_core.toml mdac_core`), in fF:
 
-The ota_loop bench on the extracted core (`signoff run signoff/mdac_core.toml`):
+| net | total | vss | other summing node | own Cf plate | own Cs plate | own Csh plate | tail | input pair drain | vcmi |
+|---|---|---|---|---|---|---|---|---|---|
+| sump, first cut | 96.9 | 32.8 | 32.8 | 5.6 | 5.5 | 5.7 | 4.4 | 2.2 | 1.1 |
+| sump, now | 107.0 | 54.6 | 25.0 | 5.4 | 5.2 | 5.2 | 4.6 | 2.8 | 1.1 |
+| sumn, first cut | 87.2 | 23.1 | 32.8 | 5.7 | 5.8 | 5.8 | 4.3 | 2.2 | 1.1 |
+| sumn, now | 97.8 | 45.8 | 25.0 | 5.4 | 5.3 | 5.3 | 5.3 | 1.2 | 1.1 |
+
+The coupling between the summing nodes fell by a quarter, but the vss line between the buses and the vss plane under the strips added more to vss, so the load on the differential summing node (to vss plus twice the coupling) is about the same as in the first cut. Most of what is left lies inside the array: the strips and the units' top plates over the plane and next to the dummy ring. The summing nodes differ by 9 fF to vss.
+
+The ota_loop bench on the extracted core (`signoff run signoff/mdac_core.toml`, bias and bootstrap as schematic):
 
 | figure | typ | slow_hot | slow_cold | fast_cold | typ, schematic |
 |---|---|---|---|---|---|
-| pm_deg | 70.67 | 69.69 | no result | 70.38 | 80.41 |
-| cm_pm_deg | 74.70 | 73.97 | | 74.40 | 75.96 |
-| unity_mhz | 42.44 | 32.54 | | 54.87 | 51.62 |
-| feedback_factor | 0.2332 | 0.2491 | | 0.2101 | 0.2798 |
-| summing_cap_ff | 550 | 453 | | 708 | 193 |
+| pm_deg | 72.91 | 72.39 | 71.75 | 71.95 | 80.41 |
+| cm_pm_deg | 83.38 | 81.83 | 82.81 | 83.99 | 75.96 |
+| unity_mhz | 46.43 | 35.05 | 34.48 | 61.25 | 51.62 |
+| cm_unity_mhz | 16.48 | 13.05 | 12.78 | 20.78 | 21.22 |
+| dc_gain_db | 87.35 | 84.18 | 89.82 | 88.04 | 87.35 |
+| feedback_factor | 0.2433 | 0.2580 | 0.2589 | 0.2205 | 0.2797 |
+| summing_cap_ff | 461 | 378 | 370 | 608 | 194 |
 
-The schematic column is `signoff sim signoff/stage.toml ota_loop --corner typ --schematic -j 1`, without the estimated wire loads.
+The schematic column is `signoff sim signoff/mdac_core.toml ota_loop --corner typ --schematic -j 1`. The first cut gave 70.7, 69.7, no figure and 70.4 deg. The common-mode loop is slower than on the schematic: control carries 57 fF of wiring, of which 8.8 fF (outp) and 11.2 fF (outn) lie in parallel with the sense caps.
 
-The summing-node figure grows by far more than the extracted capacitance. We reran copies of the typ deck with parts of the extracted coupling removed:
+## What summing_cap_ff measures on a drawn array
 
-| extracted wiring kept | summing_cap_ff | feedback_factor | pm_deg |
-|---|---|---|---|
-| none | 169 | 0.2836 | 82.1 |
-| only capacitors touching sump or sumn | 464 | 0.2429 | 83.1 |
-| the same without sump to sumn | 404 | 0.2502 | 82.8 |
-| all but the couplings of cf_p and cf_n | 290 | 0.2654 | 77.5 |
-| all | 550 | 0.2332 | 70.7 |
+ota_loop breaks the loop in the 16 Cf units only: the Norton current it injects is the admittance of a 16-unit replica times the injected voltage. It then takes the feedback factor as the loop gain over the OTA's gain at 1 MHz and turns it into summing-node capacitance, assuming that everything else at the summing node goes to an AC ground.
 
-About 65 fF on each summing node moves summing_cap_ff by about 300 fF, and the couplings of the Cf bottom plates (cf_n to cs_n 307 fF, cf_n to csh_n 306 fF, from the shared tracks under each row) move it by a further 260 fF although they do not touch the summing node. We have not found why the figure reacts this strongly. The bench derives it from the loop gain and the Cf replica, so the next step is to check that derivation against a direct AC measurement of the summing-node admittance on the extracted netlist.
+On the extracted array each summing node also has 5.4 fF of wiring to its own Cf bottom plate. This is about 0.33 fF a unit, between the unit's top-plate wiring and the edge of its own Metal5 plate, outside the kit's MIM model; the Cs and Csh groups carry the same. That part of Cf lies outside the break, so it stays closed while the loop gain is measured. With C_x for it and A for the OTA's gain, the bench then sees
+
+    T / A = Cf / |C_total + A C_x|
+
+and reads |A C_x| at 1 MHz, where A is about 100 or more, as summing-node capacitance. We reran copies of the typ deck with only parts of the extracted capacitance kept (ngspice on the run folder of `signoff sim signoff/mdac_core.toml ota_loop --corner typ`, on the layout of commit 74b9b8d, whose summing-node capacitances are those above):
+
+| extracted capacitance kept | summing_cap_ff | feedback_factor |
+|---|---|---|
+| none | 170 | 0.2835 |
+| none, plus an explicit 100 fF from each summing node to vss | 270 | 0.2683 |
+| summing nodes to vss only (54.6 fF, 45.8 fF) | 220 | 0.2756 |
+| all on the summing nodes except to cf_p and cf_n | 293 | 0.2649 |
+| summing nodes to cf_p and cf_n only (5.4 fF a side) | 347 | 0.2576 |
+| all on the summing nodes | 466 | 0.2427 |
+| all | 461 | 0.2433 |
+
+A capacitor to vss moves the figure by its own value, so the derivation holds for what it assumes. The 123 fF of the fourth row is what the summing node really carries (vss, twice the coupling, the own Cs, Csh and Pn plates, the tail). The 5.4 fF to the Cf plates add a further 177 fF. So for a drawn array summing_cap_ff and feedback_factor at 1 MHz overstate the summing-node load by about 170 fF; pm_deg and unity_mhz are not affected, since near the crossover A is about 4 and A C_x is about 20 fF against 2 pF.
+
+The bench must count the wiring between each summing node and its Cf plate as part of Cf, or take the feedback factor where |A| C_x is small against C_total, near the crossover. The figures above are as the bench prints them.
+
+The first cut's 260 fF from the Cf couplings fits the same mechanism: with cf_n coupled to cs_n and csh_n by 300 fF each, part of the output reached the summing node through Cs and Csh, whose plates move by the 300 Ohm DAC source impedance, a path outside the break that the bench also multiplies by A. We have not checked that figure on its own.
 
 ## Failures met
 
-**No operating point at slow_cold on the extracted core.** ota_loop at slow_cold stops its operating point with "source stepping failed" and falls back to a transient operating point, which had not finished after 17 CPU minutes. The same happens through `signoff sim signoff/stage.toml ota_loop --corner slow_cold -j 1`. Restoring pre_layout=1 on the extracted transistors did not help. The cause is not found yet, so the phase-margin row has no slow_cold figure on the extracted core.
+**No operating point at slow_cold on the extracted core.** ota_loop at slow_cold stopped its operating point with "source stepping failed" and fell back to a transient operating point, which had not finished after 17 CPU minutes.
 
+- Cause: Magic leaves the body of each rppd as a net of its own, with about 6 fF (divider) or 1.3 fF (zero resistor) to vss and couplings to its neighbours, but no DC path; signoff ties each such net to ground through 1e15 Ohm. Copies of the slow_cold deck with only the operating point converge by dynamic gmin stepping within seconds once the six body nets are dropped, or their tie is 1e12 Ohm, or every node gets 1e12 Ohm; with the tie at 1e15 Ohm the bench fails as described, and without any tie ngspice reports a singular matrix at a body net. Lowering ngspice's pivtol to 1e-16 alone does not help. The schematic, whose rppd have no body net, converges at slow_cold in 4 s.
+- No layout removes the body net while the core has rppd resistors, so we mend it in the simulation: signoff/mdac_core.toml now sets `rshunt=1e12` in its [spice] options, which gives every node 1 TOhm to ground. At typ this moves pm_deg by less than 0.001 deg and summing_cap_ff by 0.7 fF (the typ run folder with and without the option).
+- signoff/stage.toml does not set it yet, so ota_loop at slow_cold through the stage configuration still needs the same option (or the bench's own `.option rshunt=1e12`). We have not rerun it there.
+
+**Bottom-plate coupling.** The first cut ran all eleven bottom-plate nets on shared Metal4 tracks under every row, each 0.22 um from its neighbours over the whole array width. The lateral coupling between neighbouring tracks was 307 fF (cf_n to cs_n) and 306 fF (cf_n to csh_n). The tracks now lie on Metal3 under a vss plane on Metal4, with a vss line between every two and only the groups present in each row, and the buses have vss lines between them. Each Cf net now carries about 470 fF of wiring, 385 fF of it to vss, against 761 fF before, 613 fF of it to the Cs and Csh nets.
+
+**Summing-node wiring.** The summing buses ran 1.8 um apart over 80 um, and the two stems 4.5 um apart up to row A. The buses are now 7 um apart with a vss line between them, and the stems rise on either side of the input pair. The sump to sumn coupling fell from 32.8 fF to 25.0 fF; the rest is described above.
+
+**Area.** The first cut was 235.5 um x 161.5 um: the Miller caps stood at the end of row A and the other caps and the resistors after the end of row B. They now sit beside the array under row B, which gives 212.4 um x 149.1 um.
+
+**Input pair without dummies.** The input pair was two devices side by side. It is now interdigitated with dummies, as are the second-stage drivers and the output loads.
 
 **Metal2 spacing between neighbouring devices.** The first GDS had 49 M2.b errors of 0.125 to 0.205 um between the terminal bars of adjacent transistors. The placement cursor gave each device its active origin, while the bars reach half the slot margin to the left of it. Each device is now placed by the left edge of its slot.
 
