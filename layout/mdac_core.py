@@ -199,7 +199,8 @@ def mos(name, kind, w, l, ng, drain, gate, source, x, row, width=1.6, direct=(),
 # Two devices with a common source share one diffusion in two-finger units, in the order given
 # (ABBA for a common centroid), with a dummy finger at each end whose gate is tied to the source.
 # The first device's gates join above the fingers and the second's below, and the drains go to two
-# Metal2 bars at different heights. Returns the gate bars' ends: the first's right, the second's left.
+# Metal2 bars at different heights. Returns the slot's edges, where the second's and the first's gate
+# bars end.
 def interdigitated(kind, w, l, order, first, second, source, x, row, direct=False, margin=1.5):
     units = len(order)
     ng = 2 * units + 2
