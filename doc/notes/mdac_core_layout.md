@@ -66,7 +66,7 @@ Magic's capacitance-only extraction (`signoff extract signoff/mdac_core.toml mda
 | sumn, first cut | 87.2 | 23.1 | 32.8 | 5.7 | 5.8 | 5.8 | 4.3 | 2.2 | 1.1 |
 | sumn, now | 97.8 | 45.8 | 25.0 | 5.4 | 5.3 | 5.3 | 5.3 | 1.2 | 1.1 |
 
-The coupling between the summing nodes fell by a quarter, but the vss line between the buses and the vss plane under the strips added more to vss, so the load on the differential summing node (to vss plus twice the coupling) is about the same as in the first cut. Most of what is left lies inside the array: the strips and the units' top plates over the plane and next to the dummy ring. The summing nodes differ by 9 fF to vss.
+The coupling between the summing nodes fell by a quarter, but the vss line between the buses and the vss plane under the strips added more to vss, so the load on the differential summing node (to vss plus twice the coupling) is about the same as in the first cut. Most of what is left lies inside the array: the strips and the units' top plates over the plane and next to the dummy ring. The summing nodes differ by 9 fF to vss. With the vss line between the buses left out of a scratch copy of the script, the coupling is 27.5 fF and the load to vss 48.3 fF (sump) and 39.3 fF (sumn), so the line removes about as much load as it adds. The remaining 25 fF of coupling therefore lie below the buses, where p and n columns of the array neighbour each other six times.
 
 The ota_loop bench on the extracted core (`signoff run signoff/mdac_core.toml`, bias and bootstrap as schematic):
 
