@@ -79,7 +79,10 @@ let share = ota_db[j] / (ota_db[j] - ota_db[k])
 let ota_found = ota_db[k] le 0
 let ota_unity_mhz = hertz[j] * (hertz[k] / hertz[j]) ^ share / 1e6
 
-* feedback factor at 1 MHz, well under the crossover
+* FEEDBACK FACTOR
+* Taken at 1 MHz, well under the crossover. On a drawn array the wiring between each summing node and its
+* own Cf plate (about 5 fF) lies outside the loop break and feeds back through the OTA gain, so there the
+* feedback factor reads low and the summing-node capacitance high by about 100 times that wiring.
 let k = 0
 while hertz[k] lt 1e6
   let k = k + 1
