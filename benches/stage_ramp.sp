@@ -19,6 +19,7 @@ rclock clock_source clk 50
 
 .control
 save v(vinp) v(vinn) v(voutp) v(voutn) v(vrefp) v(vrefn) v(phi2e) v(clk) v(t0) v(t1) v(t2) v(t3) v(pn) i(vsupply_stage)
+save v(xstage.sump) v(xstage.sumn) v(xstage.vcmi)
 let stop_time = conversions * 100n + 2n
 tran 0.2n $&stop_time
 let input_difference = v(vinp) - v(vinn)
@@ -54,6 +55,39 @@ while k < count
   echo "$&k $&vin_k $&residue_k $&reference_k $&t0_k $&t1_k $&t2_k $&t3_k $&pn_k" >> conversions.txt
   let k = k + 1
 end
+
+* COMMON MODE
+* The summing nodes and the outputs at the end of each amplify phase, and vcmi at each sampling instant,
+* so that a run which settled in a state other than the working one shows before its figures are used.
+define emin(a, b) ((a + b - abs(a - b)) / 2)
+define emax(a, b) ((a + b + abs(a - b)) / 2)
+let summing_common = (v(xstage.sump) + v(xstage.sumn)) / 2
+let output_common = (v(voutp) + v(voutn)) / 2
+let summing_cm_min_v = 999
+let summing_cm_max_v = -999
+let output_cm_min_v = 999
+let output_cm_max_v = -999
+let vcmi_min_v = 999
+let vcmi_max_v = -999
+let k = warm_up
+while k < count
+  let sample_time = k * 100n + 50n
+  let amplify_time = k * 100n + 60n
+  let summing_k = 999
+  let output_k = 999
+  let vcmi_k = 999
+  meas tran summing_k find summing_common when v(phi2e)=$&half fall=1 td=$&amplify_time > /dev/null
+  meas tran output_k find output_common when v(phi2e)=$&half fall=1 td=$&amplify_time > /dev/null
+  meas tran vcmi_k find v(xstage.vcmi) at=$&sample_time > /dev/null
+  let summing_cm_min_v = emin(summing_cm_min_v, summing_k)
+  let summing_cm_max_v = emax(summing_cm_max_v, summing_k)
+  let output_cm_min_v = emin(output_cm_min_v, output_k)
+  let output_cm_max_v = emax(output_cm_max_v, output_k)
+  let vcmi_min_v = emin(vcmi_min_v, vcmi_k)
+  let vcmi_max_v = emax(vcmi_max_v, vcmi_k)
+  let k = k + 1
+end
+print summing_cm_min_v summing_cm_max_v output_cm_min_v output_cm_max_v vcmi_min_v vcmi_max_v
 
 * POWER
 let start_time = warm_up * 100n
