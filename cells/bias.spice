@@ -19,13 +19,11 @@ xmn_sense startup nbias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps
 xmn_kick pbias startup nbias vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; joins the two diodes while the core is off
 
 * COMMON MODE FOR THE SUMMING NODES
-xr_upper vcm vcmi vss rppd w=1u l=150u b=0 ; 40 kohm, 7.5 uA from vcm
-xr_lower vcmi vss vss rppd w=1u l=150u b=0 ; matched to xr_upper for vcm/2
-xc_vcmi_1 vcmi vss cap_cmim w=75u l=75u ; five units give 42 pF, and each summing-node reset still moves vcmi by about 1 mV at typ
-xc_vcmi_2 vcmi vss cap_cmim w=75u l=75u
-xc_vcmi_3 vcmi vss cap_cmim w=75u l=75u
-xc_vcmi_4 vcmi vss cap_cmim w=75u l=75u
-xc_vcmi_5 vcmi vss cap_cmim w=75u l=75u
+* vcmi is common to both summing nodes, so its step at each reset is common mode and only has to settle
+* well inside the track phase. The divider is sized for that instead of a large capacitor.
+xr_upper vcm vcmi vss rppd w=1u l=38.5u b=0 ; 10 kohm, 30 uA from vcm, 5 kohm seen from vcmi
+xr_lower vcmi vss vss rppd w=1u l=38.5u b=0 ; matched to xr_upper for vcm/2
+xc_vcmi vcmi vss cap_cmim w=36u l=36u ; 2 pF, about 29 ns with the 3.8 pF of the summing nodes during reset
 
 * WIRING
 xw_nbias nbias vss cparasitic c=3f
