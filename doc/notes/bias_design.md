@@ -5,7 +5,7 @@ The bias is a constant-gm reference. xmn_diode (8.6 um / 2 um) and xmn_wide (fou
 - All core devices have L = 2 um. The NMOS intrinsic gain is only about 40 there (mos_typ), so xmn_out is 1.9 rather than 2 times xmn_diode: the OTA's diode holds iota near 0.7 V against 0.3 V on xmn_diode.
 - 2 pF cap_cmim decouples nbias to vss and pbias to vdd. They hold the mirror gates against supply steps and kicks from the OTA, and they keep the core from starting on the displacement current of a supply ramp, so the start-up branch is what starts it.
 - Start-up: a weak pull-up (two 0.15 um / 10 um PMOS in series, 0.16 to 0.46 uA) holds the node startup high while the core is off, and xmn_kick then joins the two diode nodes. Once the core runs, xmn_sense (a 2 um copy of xmn_diode) pulls startup to ground and xmn_kick carries a few fA.
-- vcmi is vcm/2 from two equal 150 um rppd segments (about 78 kOhm in total, 7.7 uA from vcm), decoupled by five 75 um x 75 um cap_cmim (42 pF).
+- vcmi is vcm/2 from two equal 38.5 um rppd segments (about 20 kOhm in total, 30 uA from vcm, 5 kOhm seen from vcmi), decoupled by one 36 um x 36 um cap_cmim (2 pF). It only has to settle within each track phase, because both summing nodes sample it and its step at each reset is common mode (see the note on the vcmi step at reset).
 
 ## Ports
 
