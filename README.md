@@ -105,6 +105,6 @@ Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for
 | bias | cells/bias.spice | constant-gm reference with an rppd resistor and a start-up branch; iota and vcmi |
 | stage | cells/stage.spice | the blocks wired together, with the DAC, shift and PN switches |
 
-The benches are plain ngspice decks in `benches/`. The measurement code in `measure/` turns their records into the residue error, the code error through an ideal backend and the peak residue; `tests/` holds its tests. Design failures and their fixes are kept in `doc/notes/`, and `doc/design_review.rst` lists the review findings and what covers each.
+The benches are plain ngspice decks in `benches/`. The measurement code in `measure/` turns their records into the residue error, the code error through an ideal backend and the peak residue; `tests/` holds its tests. Design failures and their fixes are kept in `doc/notes/`, and `doc/design_review.rst` lists the review findings and what covers each. `doc/crossings.md` has each block's shortest bench at the crossings of the corners that the specification's ranges allow. The two crossings of passives against transistors need corners of their own, in `crossings/stage_crossings.toml`, which stays outside `signoff/` so that CI does not run it.
 
 The calibration logic, the real-number model and the drawn MDAC core are not built yet; `signoff/pending` lists them with every row that is not met.

@@ -31,4 +31,11 @@ At fast_cold vdd is 1.32 V, equal to the row. A device whose gate is a clock pin
 
 The first four columns are the cell as it stands, from `signoff sim signoff/stage.toml bootstrap_stress --corner CORNER -j 1` (schematic). The last two are scratch runs of the same deck at fast_cold with the series resistors, read from ngspice directly. At slow_cold the figure is the gate-bulk voltage of xmn_sample as its gate falls through vin + Vt at vin = 0.9 V, as in the note on the gate-bulk voltage.
 
-**Not fixed.** The cell is unchanged and the row stays in signoff/pending at 1.3525 V. We found no circuit inside the cell that meets the row while its clock pins overshoot. Every bootstrap needs a clocked device to ground for its bottom plate, and at fast_cold such a device sees vdd plus the overshoot of its gate. A third attempt has to bound the levels on the clock pins themselves, for instance by driving the bootstrap's clocks from their own rails held a few tens of mV inside vss and vdd. That attempt also has to keep the boost and the switch resistance at slow_cold.
+**Where the third attempt must act.** To see what is left once the clock pins stay inside the rails, we supplied the bench's two clock inverters from 0.04 V and vdd - 0.04 V (scratch run at fast_cold, a probe of the cause and not a design, 127 s of CPU). Every pair that involves a clock pin then stays at or under 1.3133 V, and the figure falls to 1.3402 V. What sets it is the boosted gate and the discharge node dipping 20 mV below ground at track start, which puts xmp_charge, xmn_cascode, xmp_release and xmn_precharge at vdd plus 20 mV. phi1_b starts to fall about 50 ps before phi1 starts to rise, and in that gap its fall pulls the bottom plate, the discharge node and the gate down through xmn_ground and xmn_discharge (the bottom plate to -36 mV), before xc_compensate acts on the rise of phi1. Switch resistance, settle_ns and input_kick_mv did not change.
+
+**Not fixed.** The cell is unchanged and the row stays in signoff/pending at 1.3525 V. We found no circuit inside the cell that meets the row while its clock pins overshoot. Every bootstrap needs a clocked device to ground for its bottom plate, and at fast_cold such a device sees vdd plus the overshoot of its gate. A third attempt needs both of the following, and has to keep the boost and the switch resistance at slow_cold:
+
+- clock levels at the bootstrap held inside vss and vdd by more than the drivers' overshoot, for instance final clock drivers on their own rails;
+- phi1 and phi1_b edges aligned at track start, or the kick of phi1_b's fall on the bottom plate and the gate cancelled by a net that moves with it.
+
+The same cause sets the crossings at 1.32 V, 1.3727 V with slow devices at 0 C and 1.3502 V with fast devices and slow passives (see the corner crossings).
