@@ -13,7 +13,7 @@ rphi2_fast high_fast phi2_fast 100
 rphi1_b_fast high_fast phi1_b_fast 100
 rphi1_fast phi1_fast 0 100
 rphi2_b_fast phi2_b_fast 0 100
-xota_fast vcmi_fast vcmi_fast outp_fast outn_fast vcm_fast iota_fast phi1_fast phi1_b_fast phi2_fast phi2_b_fast vdd_fast 0 ota
+xota_fast vcmi_fast vcmi_fast outp_fast outn_fast vcm_fast iota_fast phi1_fast phi1_b_fast phi2_fast phi2_b_fast control_fast reference_fast vdd_fast 0 ota
 xcload_p_fast outp_fast 0 cap_cmim w=18.2u l=18.2u
 xcload_n_fast outn_fast 0 cap_cmim w=18.2u l=18.2u
 
@@ -28,7 +28,7 @@ rphi2_slow high_slow phi2_slow 100
 rphi1_b_slow high_slow phi1_b_slow 100
 rphi1_slow phi1_slow 0 100
 rphi2_b_slow phi2_b_slow 0 100
-xota_slow vcmi_slow vcmi_slow outp_slow outn_slow vcm_slow iota_slow phi1_slow phi1_b_slow phi2_slow phi2_b_slow vdd_slow 0 ota
+xota_slow vcmi_slow vcmi_slow outp_slow outn_slow vcm_slow iota_slow phi1_slow phi1_b_slow phi2_slow phi2_b_slow control_slow reference_slow vdd_slow 0 ota
 xcload_p_slow outp_slow 0 cap_cmim w=18.2u l=18.2u
 xcload_n_slow outn_slow 0 cap_cmim w=18.2u l=18.2u
 

@@ -39,7 +39,7 @@ xbias iota vcmi vcm vdd 0 bias
 
 * CORE
 xcore outp outn sump sumn cs_p cs_n cf_p cf_n csh_p csh_n pn_p pn_n pnw_p pnw_n vcmi vcm iota
-+ phi1 phi1_b phi1e phi1e_b phi2 phi2_b vdd_core 0 mdac_core
++ phi1 phi1_b phi1e phi1e_b phi2 phi2_b cmfb_control cmfb_reference vdd_core 0 mdac_core
 
 * INPUT SWITCHES
 * The input bootstraps are open in phi2 and only add their off-state load to the Cs and Cf plates.
@@ -98,8 +98,8 @@ lboost_n boost_n xnext_n.top 1e12
 * The CMFB control node holds charge in phi2 and has no DC path. A 1 TH inductor gives it the reference
 * plus the output common-mode error, which is what the refresh caps leave on the sense caps. The CMFB
 * caps are taken in their phi2 state: refresh caps on vcm and reference, sense caps on the outputs.
-bcontrol control_level 0 v = v(xcore.xamplifier.reference) + 0.5 * (v(outp) + v(outn)) - v(vcm)
-lcontrol control_level xcore.xamplifier.control 1e12
+bcontrol control_level 0 v = v(cmfb_reference) + 0.5 * (v(outp) + v(outn)) - v(vcm)
+lcontrol control_level cmfb_control 1e12
 
 * COMMON-MODE LOOP INJECTION
 * As for the differential loop, at the break between the two CMFB sense caps and the rest of control.
@@ -107,9 +107,9 @@ lcontrol control_level xcore.xamplifier.control 1e12
 vinject_cm inject_cm 0 dc 0 ac 0
 vreplica_cm inject_cm replica_cm 0
 xreplica_cm replica_cm 0 cap_cmim w=6.35u l=6.35u
-fcm_p xcore.xamplifier.control outp vreplica_cm 1
-fcm_n xcore.xamplifier.control outn vreplica_cm 1
-icm 0 xcore.xamplifier.control dc 0 ac 0
+fcm_p cmfb_control outp vreplica_cm 1
+fcm_n cmfb_control outn vreplica_cm 1
+icm 0 cmfb_control dc 0 ac 0
 
 .control
 set num_threads=1
@@ -138,12 +138,12 @@ end
 alter vinject_cm ac = 1
 ac dec 20 10 10g
 let admittance = i(vreplica_cm)
-let forward = v(xcore.xamplifier.control)
+let forward = v(cmfb_control)
 let loop_voltage = -(forward + 1) / forward
 alter vinject_cm ac = 0
 alter icm ac = 1
 ac dec 20 10 10g
-let returned = ac3.admittance * (v(outp) + v(outn) - 2 * v(xcore.xamplifier.control))
+let returned = ac3.admittance * (v(outp) + v(outn) - 2 * v(cmfb_control))
 let loop_current = -returned / (1 + returned)
 let loop = (ac3.loop_voltage * loop_current - 1) / (ac3.loop_voltage + loop_current + 2)
 let loop_db = db(loop)

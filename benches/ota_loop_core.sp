@@ -45,7 +45,7 @@ xvcmi_decouple vcmi 0 cap_cmim w=36u l=36u
 
 * CORE
 xcore outp outn sump sumn cs_p cs_n cf_p cf_n csh_p csh_n pn_p pn_n pnw_p pnw_n vcmi vcm iota
-+ phi1 phi1_b phi1e phi1e_b phi2 phi2_b vdd_core 0 mdac_core
++ phi1 phi1_b phi1e phi1e_b phi2 phi2_b cmfb_control cmfb_reference vdd_core 0 mdac_core
 
 * INPUT SWITCHES
 * The input switches are open in phi2. The bench loads each Cs and Cf plate with an open NMOS of the
@@ -83,8 +83,8 @@ xnext_cf_n vcmi next_n cap_cmim w=12.85u l=12.85u
 * The CMFB control node holds charge in phi2 and has no DC path. A 1 TH inductor gives it the reference
 * plus the output common-mode error, which is what the refresh caps leave on the sense caps. The CMFB
 * caps are taken in their phi2 state: refresh caps on vcm and reference, sense caps on the outputs.
-bcontrol control_level 0 v = v(xcore.xamplifier.reference) + 0.5 * (v(outp) + v(outn)) - v(vcm)
-lcontrol control_level xcore.xamplifier.control 1e12
+bcontrol control_level 0 v = v(cmfb_reference) + 0.5 * (v(outp) + v(outn)) - v(vcm)
+lcontrol control_level cmfb_control 1e12
 
 .control
 set num_threads=1

@@ -55,6 +55,6 @@ rnext_top_n next_top next_top_n 200
 .ic v(xstage.xcompare2.gate_p)={vcm} v(xstage.xcompare2.gate_n)={vcm}
 .ic v(xstage.xcompare3.gate_p)={vcm} v(xstage.xcompare3.gate_n)={vcm}
 .ic v(voutp)={vcm} v(voutn)={vcm}
-.ic v(xstage.xcore.xamplifier.control)={vdd/2}
+.ic v(xstage.cmfb_control)={vdd/2}
 .nodeset v(xstage.xbias.nbias)=0.35 v(xstage.xbias.pbias)={vdd-0.55} v(xstage.xbias.startup)=0
 .ic v(xstage.xsample_p.top)={vcm+0.86*vdd} v(xstage.xsample_n.top)={vcm+0.86*vdd}

@@ -1,7 +1,7 @@
-.subckt mdac_core outp outn sump sumn cs_p cs_n cf_p cf_n csh_p csh_n pn_p pn_n pnw_p pnw_n vcmi vcm iota phi1 phi1_b phi1e phi1e_b phi2 phi2_b vdd vss
+.subckt mdac_core outp outn sump sumn cs_p cs_n cf_p cf_n csh_p csh_n pn_p pn_n pnw_p pnw_n vcmi vcm iota phi1 phi1_b phi1e phi1e_b phi2 phi2_b cmfb_control cmfb_reference vdd vss
 
 * AMPLIFIER
-xamplifier sump sumn outp outn vcm iota phi1 phi1_b phi2 phi2_b vdd vss ota
+xamplifier sump sumn outp outn vcm iota phi1 phi1_b phi2 phi2_b cmfb_control cmfb_reference vdd vss ota
 
 * CAPACITOR ARRAY
 * Unit 31.25 fF is w = l = 4.51 um (1.5 fF/um2 and 40 aF/um of perimeter). Every unit is its own instance, so each draws its own mismatch.

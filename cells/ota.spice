@@ -1,4 +1,4 @@
-.subckt ota inp inn outp outn vcm iota phi1 phi1_b phi2 phi2_b vdd vss
+.subckt ota inp inn outp outn vcm iota phi1 phi1_b phi2 phi2_b control reference vdd vss
 
 * BIAS
 xpdiode iota iota vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; two mirror units take the 20 uA of iota

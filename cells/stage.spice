@@ -10,7 +10,7 @@ xsample_n vinn cs_n cf_n phi1 phi1_b vdd vss bootstrap
 
 * MDAC CORE
 xcore voutp voutn sump sumn cs_p cs_n cf_p cf_n csh_p csh_n pn_p pn_n pnw_p pnw_n vcmi vcm iota
-+ phi1 phi1_b phi1e phi1e_b phi2 phi2_b vdd vss mdac_core
++ phi1 phi1_b phi1e phi1e_b phi2 phi2_b cmfb_control cmfb_reference vdd vss mdac_core
 
 * COMPARATORS
 xladder vrefp vrefn tap_p3 tap_p1 tap_m1 tap_m3 vss ladder

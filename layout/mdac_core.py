@@ -719,7 +719,7 @@ def main():
     for net in ports:
         label(METAL4, net, min(track_reach[net] or [ARRAY_LEFT]) + 0.1, track_y[net])
     for net in ("control", "reference"):
-        label(METAL4, "xamplifier/" + net, min(track_reach[net]) + 0.1, track_y[net])
+        label(METAL4, "cmfb_" + net, min(track_reach[net]) + 0.1, track_y[net])
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     library.write_gds(OUTPUT)
