@@ -68,7 +68,21 @@ Magic's capacitance-only extraction (`signoff extract signoff/mdac_core.toml mda
 
 The coupling between the summing nodes fell by a quarter, but the vss line between the buses and the vss plane under the strips added more to vss, so the load on the differential summing node (to vss plus twice the coupling) is about the same as in the first cut. Most of what is left lies inside the array: the strips and the units' top plates over the plane and next to the dummy ring. The summing nodes differ by 9 fF to vss. With the vss line between the buses left out of a scratch copy of the script, the coupling is 27.5 fF and the load to vss 48.3 fF (sump) and 39.3 fF (sumn), so the line removes about as much load as it adds. The remaining 25 fF of coupling therefore lie below the buses, where p and n columns of the array neighbour each other six times.
 
-The ota_loop bench on the extracted core (`signoff run signoff/mdac_core.toml`, bias and bootstrap as schematic):
+## Loop on the extracted core
+
+The analog configuration signoff/mdac_core.toml holds only the drawn core, because a row of kind analog stands only when every cell of its bench is laid out. Its ota_loop bench is benches/ota_loop_core.sp: the core alone in phi2, with the bias block's two nodes set by the kit's resistors (an rppd of 35 kohm from iota to vss, vcmi from an rppd divider of vcm with 2 pF), the open input switches as NMOS of their size, and the next stage as a transmission gate on phi2e into its 0.25 pF plates. The differential analysis is shared with the stage's ota_loop through benches/amplify_loop.spice. The CMFB control and reference are pins of the core (cmfb_control, cmfb_reference), so both benches reach them by the same name on the schematic and on the extracted netlist.
+
+`signoff run signoff/mdac_core.toml` (SIGNOFF PASS: DRC, LVS, the row at four corners and the planted fault, 25 s of wall time and 66 s of CPU on 4 jobs), extracted core with the bench's bias:
+
+| figure | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| pm_deg | 73.69 | 70.87 | 74.01 | 74.28 |
+| unity_mhz | 46.46 | 30.23 | 34.76 | 68.40 |
+| dc_gain_db | 87.32 | 85.32 | 89.68 | 87.03 |
+| feedback_factor | 0.2432 | 0.2610 | 0.2583 | 0.2148 |
+| summing_cap_ff | 462 | 353 | 375 | 662 |
+
+The stage configuration runs benches/ota_loop.sp on the same extracted core, with the bias block and the bootstraps as schematic (`signoff sim signoff/stage.toml ota_loop --corner CORNER -j 1`):
 
 | figure | typ | slow_hot | slow_cold | fast_cold | typ, schematic |
 |---|---|---|---|---|---|
@@ -80,7 +94,7 @@ The ota_loop bench on the extracted core (`signoff run signoff/mdac_core.toml`, 
 | feedback_factor | 0.2433 | 0.2580 | 0.2589 | 0.2205 | 0.2797 |
 | summing_cap_ff | 461 | 378 | 370 | 608 | 194 |
 
-The schematic column is `signoff sim signoff/mdac_core.toml ota_loop --corner typ --schematic -j 1`. The first cut gave 70.7, 69.7, no figure and 70.4 deg. The common-mode loop is slower than on the schematic: control carries 57 fF of wiring, of which 8.8 fF (outp) and 11.2 fF (outn) lie in parallel with the sense caps.
+The schematic column is `signoff sim signoff/stage.toml ota_loop --corner typ --schematic -j 1`. The first cut gave 70.7, 69.7, no figure and 70.4 deg. The common-mode loop is slower than on the schematic: control carries 57 fF of wiring, of which 8.8 fF (outp) and 11.2 fF (outn) lie in parallel with the sense caps.
 
 ## What summing_cap_ff measures on a drawn array
 
@@ -114,7 +128,7 @@ The first cut's 260 fF from the Cf couplings fits the same mechanism: with cf_n 
 
 - Cause: Magic leaves the body of each rppd as a net of its own, with about 6 fF (divider) or 1.3 fF (zero resistor) to vss and couplings to its neighbours, but no DC path; signoff ties each such net to ground through 1e15 Ohm. Copies of the slow_cold deck with only the operating point converge by dynamic gmin stepping within seconds once the six body nets are dropped, or their tie is 1e12 Ohm, or every node gets 1e12 Ohm; with the tie at 1e15 Ohm the bench fails as described, and without any tie ngspice reports a singular matrix at a body net. Lowering ngspice's pivtol to 1e-16 alone does not help. The schematic, whose rppd have no body net, converges at slow_cold in 4 s.
 - No layout removes the body net while the core has rppd resistors, so we mend it in the simulation: signoff/mdac_core.toml now sets `rshunt=1e12` in its [spice] options, which gives every node 1 TOhm to ground. At typ this moves pm_deg by less than 0.001 deg and summing_cap_ff by 0.7 fF (the typ run folder with and without the option).
-- signoff/stage.toml does not set it yet, so ota_loop at slow_cold through the stage configuration still needs the same option (or the bench's own `.option rshunt=1e12`). We have not rerun it there.
+- signoff/stage.toml sets the same option, and ota_loop through it finds its slow_cold operating point (71.75 deg).
 
 **Bottom-plate coupling.** The first cut ran all eleven bottom-plate nets on shared Metal4 tracks under every row, each 0.22 um from its neighbours over the whole array width. The lateral coupling between neighbouring tracks was 307 fF (cf_n to cs_n) and 306 fF (cf_n to csh_n). The tracks now lie on Metal3 under a vss plane on Metal4, with a vss line between every two and only the groups present in each row, and the buses have vss lines between them. Each Cf net now carries about 470 fF of wiring, 385 fF of it to vss, against 761 fF before, 613 fF of it to the Cs and Csh nets.
 

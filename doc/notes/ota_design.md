@@ -51,7 +51,7 @@ The supply current follows the bias cell's iota, which falls to about 14 uA at s
 - A series source at such a break is applied as its Norton equivalent, a current of Y v between the two plates, with Y taken from a replica cap_cmim in the same corner. This keeps every real impedance in place. We checked the method against a true series source on a small linear loop, where both agree exactly.
 - The summing nodes and control have no DC path in phi2. 1 TH inductors set them to vcmi and to reference plus the output common-mode error, the levels the switched circuit settles to, and are open at every AC frequency.
 - The next-stage bootstraps are held at their boosted gate level, which a short transient of a spare bootstrap measures first. An operating point alone would leave their gates at vdd.
-- The bench reaches inside the core by name (xcore.xamplifier.control and .reference, and the bootstrap's top and gate). The drawn core must keep those net labels.
+- The bench reaches the CMFB control and reference through the core's pins cmfb_control and cmfb_reference, and the next-stage bootstrap's top and gate by name.
 
 ## Not done
 
