@@ -182,3 +182,51 @@ shown on that netlist, with the run that covers it now.
      - stage_ramp lists residue_error_mv and code_error_lsb, and comparator_threshold its four
        threshold errors, under ``as_printed``.
      - The crossings table in ``doc/crossings.md``.
+
+Review of the logic without library cells
+-----------------------------------------
+
+The cut of the CPU time changed the decoder's flip-flops into latches and its gates into hand-written
+ones, and the clock generator's and comparators' gates likewise. That change was reviewed before it
+was designed, against the specification and the changed plan alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - Hand-written gates cost the same per transistor as kit cells, whose inverters, NAND and NOR
+       gates are already minimal. Only the three reset flip-flops (96 transistors) shrink much, so the
+       logic alone brings a conversion to about 26 to 28 s, not 12 s. Idle logic adds device-load time
+       but no iterations.
+     - serious
+     - LOGIC_FIX
+     - The CPU table in the README.
+   * - 26
+     - The pn latches have no reset, and the NOR SR latches' operating point lands on their metastable
+       point (Q = Qb = 0.647 V, 26.5 uA at tt), which leaves the ready and switch controls at mid-rail
+       until the first clear pulse.
+     - minor
+     - LATCH_FIX
+     - stage_ramp and peak_residue, whose warm-up conversions are not measured.
+   * - 27
+     - A comparator exactly at balance in noiseless ngspice may never become ready, so its switch
+       group floats for the whole amplify phase.
+     - minor
+     - None in the circuit: with a regeneration time constant near 50 ps, a comparator undecided at
+       10 ns needs less than 1 mV times e^-150 of input. No bench places a point exactly on a ladder
+       tap.
+     - stage_ramp points, which lie 10 mV from each threshold; peak_residue, whose bisection steps
+       never land on the nominal tap after the first trial.
+   * - 28
+     - A minimum NAND4 with a 1 um inverter into a 20/40 um transmission gate and 0.5 pF opens the PMOS
+       0.25 ns and the NMOS 0.52 ns after phi2 falls at ss, 1.08 V and 0 C, half of the 1 ns gap before
+       phi1, and the two polarities skew by 0.1 to 0.4 ns.
+     - minor
+     - DRIVE_FIX
+     - DRIVE_RUN
