@@ -21,7 +21,28 @@ rcommon common vcm_in 5
 * data through pn_source. pn_en and pn_wide are set by each bench.
 xlaunch_clock launch_clock clk vdd_bench 0 sg13g2_buf_1
 rpn_source pn_source pn_data 200
-xpn_launch pn launch_clock pn_data vdd_bench vdd_bench 0 sg13g2_dfrbpq_1
+xpn_launch pn launch_clock pn_data vdd_bench 0 launch_register
+
+.subckt launch_register q clock d vdd vss
+xclock_invert_n clock_b clock vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u ; drives four gates
+xclock_invert_p clock_b clock vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 as=0.218p ad=0.218p ps=1.96u pd=1.96u ; equal rise and fall
+xmaster_pass_n master clock_b d vss sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u ; minimum, open while clock is low
+xmaster_pass_p master clock d vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u ; minimum
+xmaster_invert_n master_b master vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u ; one pass gate and a keeper
+xmaster_invert_p master_b master vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 as=0.218p ad=0.218p ps=1.96u pd=1.96u ; equal rise and fall
+xmaster_keep_pd master_keep_p master_b vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u ; holds the node only
+xmaster_keep_pc master clock_b master_keep_p vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u ; on while clock is high
+xmaster_keep_nc master clock master_keep_n vss sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u ; on while clock is high
+xmaster_keep_nd master_keep_n master_b vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u ; holds the node only
+xslave_pass_n slave clock master_b vss sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u ; minimum, open while clock is high
+xslave_pass_p slave clock_b master_b vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u ; minimum
+xslave_invert_n q slave vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u ; output, as a kit inv_1
+xslave_invert_p q slave vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u ; as a kit inv_1
+xslave_keep_pd slave_keep_p q vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u ; holds the node only
+xslave_keep_pc slave clock slave_keep_p vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u ; on while clock is low
+xslave_keep_nc slave clock_b slave_keep_n vss sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u ; on while clock is low
+xslave_keep_nd slave_keep_n q vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u ; holds the node only
+.ends launch_register
 
 * CALIBRATION INPUTS
 * The t outputs see the input pins of the calibration registers and their wiring.
@@ -58,3 +79,11 @@ rnext_top_n next_top next_top_n 200
 .ic v(xstage.xcore.xamplifier.control)={vdd/2}
 .nodeset v(xstage.xbias.nbias)=0.35 v(xstage.xbias.pbias)={vdd-0.55} v(xstage.xbias.startup)=0
 .ic v(xstage.xsample_p.top)={vcm+0.86*vdd} v(xstage.xsample_n.top)={vcm+0.86*vdd}
+* The latches start in their cleared state. Left free, the operating point finds each SR latch at its
+* metastable point with both outputs near mid-rail, which costs Newton iterations and leaves the switch
+* controls undefined until the first clear pulse.
+.nodeset v(t0)=0 v(xstage.t0_b)=0 v(xstage.xcompare0.hold_p)={vdd} v(xstage.xcompare0.hold_n)={vdd}
+.nodeset v(t1)=0 v(xstage.t1_b)=0 v(xstage.xcompare1.hold_p)={vdd} v(xstage.xcompare1.hold_n)={vdd}
+.nodeset v(t2)=0 v(xstage.t2_b)=0 v(xstage.xcompare2.hold_p)={vdd} v(xstage.xcompare2.hold_n)={vdd}
+.nodeset v(t3)=0 v(xstage.t3_b)=0 v(xstage.xcompare3.hold_p)={vdd} v(xstage.xcompare3.hold_n)={vdd}
+.nodeset v(xpn_launch.master)={vdd}

@@ -20,7 +20,7 @@ xcompare2 vinp vinn tap_p1 tap_m1 vcm phi1 phi1_b phi2 phi2_b strobe clear t2 t2
 xcompare3 vinp vinn tap_p3 tap_m3 vcm phi1 phi1_b phi2 phi2_b strobe clear t3 t3_b ready3 vdd vss comparator
 
 * DECODER
-xdecoder t0 t1 t2 t3 ready0 ready1 ready2 ready3 phi2 clk pn pn_en pn_wide
+xdecoder t0 t1 t2 t3 t0_b t1_b t2_b t3_b phi2 phi1e phi1e_b pn pn_en pn_wide
 + dac_pos dac_pos_b dac_mid dac_mid_b dac_neg dac_neg_b
 + shift_pos shift_pos_b shift_mid shift_mid_b shift_neg shift_neg_b
 + pn_pos pn_pos_b pn_mid pn_mid_b pn_neg pn_neg_b
