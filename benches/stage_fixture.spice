@@ -87,3 +87,13 @@ rnext_top_n next_top next_top_n 200
 .nodeset v(t2)=0 v(xstage.t2_b)=0 v(xstage.xcompare2.hold_p)={vdd} v(xstage.xcompare2.hold_n)={vdd}
 .nodeset v(t3)=0 v(xstage.t3_b)=0 v(xstage.xcompare3.hold_p)={vdd} v(xstage.xcompare3.hold_n)={vdd}
 .nodeset v(xpn_launch.master)={vdd}
+* The clocks and switch controls start in the track phase. Without them the operating point at
+* slow_cold failed in gmin and source stepping.
+.nodeset v(xstage.phi1)={vdd} v(xstage.phi1_b)=0 v(xstage.phi1e)={vdd} v(xstage.phi1e_b)=0
+.nodeset v(xstage.phi2)=0 v(xstage.phi2_b)={vdd} v(phi2e)=0 v(xstage.strobe)=0 v(xstage.clear)=0
+.nodeset v(xstage.dac_pos)=0 v(xstage.dac_pos_b)={vdd} v(xstage.dac_mid)=0 v(xstage.dac_mid_b)={vdd}
+.nodeset v(xstage.dac_neg)=0 v(xstage.dac_neg_b)={vdd} v(xstage.shift_pos)=0 v(xstage.shift_pos_b)={vdd}
+.nodeset v(xstage.shift_mid)={vdd} v(xstage.shift_mid_b)=0 v(xstage.shift_neg)=0 v(xstage.shift_neg_b)={vdd}
+.nodeset v(xstage.pn_pos)=0 v(xstage.pn_pos_b)={vdd} v(xstage.pn_mid)={vdd} v(xstage.pn_mid_b)=0
+.nodeset v(xstage.pn_neg)=0 v(xstage.pn_neg_b)={vdd} v(xstage.wide_pos)=0 v(xstage.wide_pos_b)={vdd}
+.nodeset v(xstage.wide_mid)={vdd} v(xstage.wide_mid_b)=0 v(xstage.wide_neg)=0 v(xstage.wide_neg_b)={vdd}

@@ -12,10 +12,6 @@ rsignal_n signal_n vinn 50
 xenable_level pn_en vdd_bench 0 sg13g2_tiehi
 xwide_level pn_wide vdd_bench 0 sg13g2_tielo
 
-* KLU solves the stage's matrix about a tenth faster than the default solver. It breaks .noise, so it
-* is set here and not for every bench.
-.option klu
-
 * CLOCK
 * High is the track phase; the first falling edge at 50 ns is the first sampling instant.
 vclock clock_source 0 pulse({vdd} 0 50n 100p 100p 49.9n 100n)
@@ -25,9 +21,9 @@ rclock clock_source clk 50
 save v(vinp) v(vinn) v(voutp) v(voutn) v(vrefp) v(vrefn) v(phi2e) v(clk) v(t0) v(t1) v(t2) v(t3) v(pn) i(vsupply_stage)
 save v(xstage.sump) v(xstage.sumn) v(vcm_in)
 let stop_time = conversions * 100n + 2n
-* The largest step is 2 ns. With the 0.2 ns print step as the ceiling, half of the time points fell
+* The largest step is 1 ns. With the 0.2 ns print step as the ceiling, half of the time points fell
 * in the settled part of each phase.
-tran 0.2n $&stop_time 0 2n
+tran 0.2n $&stop_time 0 1n
 let input_difference = v(vinp) - v(vinn)
 let residue_difference = v(voutp) - v(voutn)
 let reference_difference = v(vrefp) - v(vrefn)
