@@ -55,15 +55,15 @@ xcompare2 vinp vinn tap_p1 tap_m1 vcm phi1 phi1_b phi2 phi2_b strobe clear t2 be
 xcompare3 vinp vinn tap_p3 tap_m3 vcm phi1 phi1_b phi2 phi2_b strobe clear t3 below3 ready3 vdd 0 comparator
 
 * DECODER LOAD
-* A decision output drives about four decoder gate inputs, ready drives one.
-xdecoder_t0 decoder_t0 t0 vdd 0 sg13g2_inv_4
-xdecoder_t1 decoder_t1 t1 vdd 0 sg13g2_inv_4
-xdecoder_t2 decoder_t2 t2 vdd 0 sg13g2_inv_4
-xdecoder_t3 decoder_t3 t3 vdd 0 sg13g2_inv_4
-xdecoder_r0 decoder_r0 ready0 vdd 0 sg13g2_buf_1
-xdecoder_r1 decoder_r1 ready1 vdd 0 sg13g2_buf_1
-xdecoder_r2 decoder_r2 ready2 vdd 0 sg13g2_buf_1
-xdecoder_r3 decoder_r3 ready3 vdd 0 sg13g2_buf_1
+* Each decision output drives one or two decoder NAND inputs, 1.9 to 5.3 um of gate; ready drives none.
+xdecoder_t0 decoder_t0 t0 vdd 0 sg13g2_inv_2
+xdecoder_t1 decoder_t1 t1 vdd 0 sg13g2_inv_2
+xdecoder_t2 decoder_t2 t2 vdd 0 sg13g2_inv_2
+xdecoder_t3 decoder_t3 t3 vdd 0 sg13g2_inv_2
+xdecoder_b0 decoder_b0 below0 vdd 0 sg13g2_inv_2
+xdecoder_b1 decoder_b1 below1 vdd 0 sg13g2_inv_2
+xdecoder_b2 decoder_b2 below2 vdd 0 sg13g2_inv_2
+xdecoder_b3 decoder_b3 below3 vdd 0 sg13g2_inv_2
 
 .csparam supply = {vdd}
 * Without a guess for the ladder, some mismatch samples overshoot the rppd voltage limit while

@@ -19,8 +19,8 @@ or the drawn core); they stay in ``signoff/pending`` until that part lands.
      - pn registered on the rising clk edge, the edge on which the calibration launches it, so the
        stage could take P(k+1) while the logic removes P(k). Nothing held the residue for the next stage.
      - serious
-     - The decoder registers pn, pn_en and pn_wide on the falling clk edge. clockgen exports phi2e,
-       which falls at the rising clk edge, ahead of phi2.
+     - The decoder latches pn, pn_en and pn_wide, closing as phi1e falls with clk. clockgen exports
+       phi2e, which falls at the rising clk edge, ahead of phi2.
      - stage_ramp drives pn from a register clocked on the rising edge and samples the next-stage load
        on phi2e. The flow constraint on pn as an output is *waiting* for the calibration logic.
    * - 2
@@ -34,7 +34,7 @@ or the drawn core); they stay in ``signoff/pending`` until that part lands.
      - DAC and shift switches closed at phi2 on the previous code held in the SR latch.
      - moderate
      - The SR latches are cleared by a pulse at the sampling edge, before the strobe, and each switch
-       group closes on phi2 and its comparators' ready signals.
+       group closes on phi2 and its comparators' latched decisions, both low until they decide.
      - stage_ramp, whose points alternate with conversions at the two extreme codes.
    * - 4
      - The 3Vref/4 comparators ran a signal pair against a threshold pair 187.5 mV apart, raising the
@@ -116,3 +116,31 @@ or the drawn core); they stay in ``signoff/pending`` until that part lands.
      - moderate
      - Every terminal pair of every bootstrap device is held within 1.32 V.
      - bootstrap_stress with the project's own goal at 1.32 V.
+   * - 18
+     - Hand-written gates cost the same per transistor as kit cells, so swapping cells saves little. The
+       decoder's three flip-flops with reset were the clear saving, and the logic cut alone leaves a
+       conversion at 26 to 28 s.
+     - serious
+     - Latches in place of the flip-flops, one NAND and one inverter a control, a clock generator of
+       NAND, NOR and RC sections, a 1 ns largest step and a cheaper operating point.
+     - The CPU table in the note on the CPU time of a whole-stage conversion.
+   * - 19
+     - No latch had a defined state before the first clock, which cost Newton iterations.
+     - minor
+     - The stage fixture starts the SR latches cleared, the launch register and the clocks and switch
+       controls in their track-phase state.
+     - stage_ramp at typ, slow_cold and fast_cold; the note on the latch and clock start states.
+   * - 20
+     - A comparator exactly at balance may never become ready in noiseless ngspice and leave its switch
+       group open.
+     - minor
+     - None: the regeneration time constant of about 50 ps makes it impossible on silicon. Bench test
+       points stay off the ladder taps.
+     - stage_ramp points lie 10 mV or more from a threshold.
+   * - 21
+     - A minimum NAND4 and a 1 um inverter opened the 20/40 um switches 0.25 and 0.52 ns after phi2 fell
+       at slow_cold, half of the gap to phi1.
+     - minor
+     - Each NAND's phi2 input and each inverter are sized for their switch gates.
+     - The non-overlap table in the note on the decoder and clock generator: at least 0.89 ns at
+       fast_cold and 1.87 ns at slow_cold.

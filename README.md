@@ -43,6 +43,8 @@ Every figure below is from the schematic (transistors with estimated wiring) and
 
 Both planted start-up faults were caught in the same run.
 
+The table is from the netlist before the logic cut. After the cut, stage_ramp alone was rerun with `signoff sim` at the four corners: 0.27, 0.29, 0.70 and 0.25 LSB and 0.037, 0.083, 0.224 and 0.022 mV at typ, slow_hot, slow_cold and fast_cold, 0.557 mW at typ (see the note on the CPU time of a whole-stage conversion). comparator_threshold was rerun at typ with 3 samples and found all four thresholds. peak_residue and the whole signoff run have not been rerun since.
+
 At typ the stage's fitted residue gain is 1.0002 and the residue error is 0.043 mV. The transfer is taken against the reference at the stage's pins, because the ladder's 62.5 uA drops 0.3 mV in each 5 ohm bench reference lead; against the bench's ideal 0.5 V an earlier typ run of the same netlist read 1.2 mV. The plot shows that run's 16 residues on the ideal shifted transfer (schematic, stage_ramp at typ in the signoff run, drawn by `doc/plot_transfer.py`, which needs matplotlib).
 
 ![Measured residues on the ideal shifted transfer, stage_ramp at typ, schematic](doc/residue_transfer.png)
@@ -76,7 +78,9 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Python 3 with
 
 ## CPU time
 
-A whole-stage conversion costs about 31 s of CPU (19 conversions of stage_ramp in 9 min 57 s at typ, one thread, with other runs on the machine), against 8 to 15 s in the plan. The netlist holds about 900 PSP devices, and nearly every time point falls in the 5 ns after a clock edge. We cut conversions, not samples or corners: stage_ramp converts 16 points after 3 warm-up conversions in place of 40, and peak_residue bisects each threshold over +-16 mV in 5 steps and converts each on its adverse side only.
+A whole-stage conversion first cost about 31 s of CPU (19 conversions of stage_ramp in 9 min 57 s at typ, one thread, with other runs on the machine), against 8 to 15 s in the plan. We cut conversions, not samples or corners: stage_ramp converts 16 points after 3 warm-up conversions in place of 40, and peak_residue bisects each threshold over +-16 mV in 5 steps and converts each on its adverse side only.
+
+The logic was then cut from 510 to 338 devices (decoder latches and NAND gates, clock generator of NAND, NOR and RC sections), the operating point starts from the latches' and clocks' track-phase state, and stage_ramp runs with a largest step of 1 ns. At typ the 19 conversions took 6 min 56 s against 16 min 3 s for the netlist before the cut, run the same way on the same loaded machine, which scales to about 13 s a conversion. The figures and commands are in the note on the CPU time of a whole-stage conversion. The table below is still that of the whole signoff run before the cut.
 
 | bench | runs in CI | CPU a run | CPU in CI | plan |
 |---|---|---|---|---|
@@ -100,8 +104,8 @@ Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for
 | mdac_core | cells/mdac_core.spice | the OTA, the capacitor array (Cs = Cf = Csh = 16 units, Cpn = 2 + 1 units a side, unit 31.25 fF cap_cmim), the summing-node, flip-around and output-reset switches |
 | comparator | cells/comparator.spice | capacitive threshold subtraction ahead of a StrongARM, SR latch and ready flag of kit cells |
 | ladder | cells/ladder.spice | eight rppd segments from vrefp to vrefn, decoupled taps |
-| decoder | cells/decoder.spice | kit cells: pn registers on the falling clk edge, DAC, shift and PN controls gated by phi2 and each comparator's ready |
-| clockgen | cells/clockgen.spice | kit cells and RC delays: phi1, phi1e, phi2, phi2e, strobe and the latch clear |
+| decoder | cells/decoder.spice | pn latches closing at the sampling instant, one NAND and one inverter for each DAC, shift and PN control, gated by phi2 and the decided comparator levels |
+| clockgen | cells/clockgen.spice | kit NAND, NOR and inverters with RC delays: phi1, phi1e, phi2, phi2e, strobe and the latch clear |
 | bias | cells/bias.spice | constant-gm reference with an rppd resistor and a start-up branch; iota and vcmi |
 | stage | cells/stage.spice | the blocks wired together, with the DAC, shift and PN switches |
 
