@@ -17,7 +17,7 @@ A conversion still cost about 31 s at typ (743 devices in the stage). We cut the
 - The bench's pn launch register is a static master-slave register of 18 devices in place of a 32-device kit flip-flop.
 - The stage fixture starts the SR latches, the register, the clocks and the switch controls in their track-phase state (see the note on the latch and clock start states).
 - stage_ramp runs `tran 0.2n <stop> 0 1n`. With no largest step, ngspice capped every step at the 0.2 ns print step, which forced 500 of the 975 time points of each conversion.
-- reltol stays at 1e-4 (`[spice] options = "reltol=1e-4 method=gear"`). At 1e-3 the time points fell by another 40%, but runs stopped at random phi2 edges with a timestep too small (see the note on that failure).
+- reltol stays at 1e-4 (`[spice] options = "reltol=1e-4 method=gear"`). At 1e-3 the time points fell by about half again, but runs stopped at random phi2 edges with a timestep too small (see the note on that failure).
 
 The stage now holds 571 devices and the stage_ramp bench 635, against 743 and 821.
 

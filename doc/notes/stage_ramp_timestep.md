@@ -10,4 +10,4 @@
 - A 1 Tohm shunt on every node (rshunt=1e12) passed the slow_cold timing copy and stopped in the slow_cold `signoff sim` run at 454 ns.
 - An ideal 18 kohm resistor in place of the rppd of the phi1_gone delay passed the slow_cold timing copy. One run is not proof, and an ideal resistor is no design.
 
-**Fix.** The stage stays at reltol=1e-4, where the original netlist passed every corner and mismatch sample. The saving comes from the logic cut, the operating point and a largest step of 1 ns instead of 0.2 ns. We keep this case open: a restoring stage after the phi1_gone delay that switches faster, or a delay without the rppd, should be tried next, and reltol=1e-3 would then cut the time points by a further 40%.
+**Fix.** The stage stays at reltol=1e-4, where the original netlist passed every corner and mismatch sample, and stage_ramp passed at all four corners with the cut logic and a largest step of 1 ns. The saving comes from the logic cut, the operating point and that step. We keep this case open: a restoring stage after the phi1_gone delay that switches faster, or a delay without the rppd, should be tried next. reltol=1e-3 would then halve the time points again (242 to 278 a conversion against 562 in the timing copies).
