@@ -30,7 +30,7 @@ All from the schematic, stage_ramp, `signoff sim signoff/stage.toml stage_ramp -
 | run | corner | code_error_lsb | residue_error_mv | power_mw | stage_gain | CPU, 19 conversions |
 |---|---|---|---|---|---|---|
 | before | typ | 0.308 | 0.0432 | 0.559 | 1.0002 | 16 min 3 s |
-| decoder and register | typ | 0.307 | 0.0434 | 0.557 | | 10 min 39 s |
+| decoder and register | typ | 0.307 | 0.0434 | 0.557 | 1.0002 | 10 min 39 s |
 | now | typ | 0.266 | 0.0373 | 0.557 | 1.0003 | 6 min 56 s |
 | now | slow_cold | 0.696 | 0.224 | 0.348 | 1.0008 | 7 min 43 s |
 | now | fast_cold | 0.251 | 0.0219 | 0.723 | 1.0011 | 8 min 2 s |
@@ -40,7 +40,7 @@ Before the cut the sign-off run read 0.58 LSB and 0.22 mV at slow_cold; fast_col
 
 ### One conversion
 
-A timing copy of the deck converts 5 times (3 warm-up) with `rusage everything` after the transient. "Total analysis time" less "Transient analysis time" is the operating point. The copy is the run folder's run.sp and cells.spice with the conversions set to 5:
+A timing copy of the deck converts 5 times (3 warm-up) with `rusage everything` after the transient. "Total analysis time" less "Transient analysis time" is the operating point. The copy before the cut is the run folder's run.sp and cells.spice with the conversions set to 5; the copy after it was assembled from the same bench and cell files:
 
     sed -e 's/^\.csparam conversions=.*/.csparam conversions=5/' -e '/^tran /a rusage everything' run.sp > timing.sp
     SPICE_USERINIT_DIR=<run folder>/../../../spice ngspice -b timing.sp
@@ -50,4 +50,4 @@ A timing copy of the deck converts 5 times (3 warm-up) with `rusage everything` 
 | before | 20.1 s | 47.1 s | 975 | 4.0 |
 | now | 7.5 s | 26.9 s | 562 | 4.9 |
 
-These two ran at different times on a loaded machine; the whole runs above, 50.7 s and 21.9 s a conversion, put the saving at 57%. Scaled to the 31 s of the first measurement, a conversion costs about 13 s.
+These two ran at different times on a loaded machine. The whole runs above, 50.7 s and 21.9 s a conversion, put the saving at 57%. Scaled to the 31 s of the first measurement, a conversion costs about 13 s.
