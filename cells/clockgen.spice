@@ -5,7 +5,7 @@ xclock_invert clock_b clk vdd vss sg13g2_inv_2 ; clean edge from the bench sourc
 xclock_restore clock clock_b vdd vss sg13g2_inv_1
 
 * EARLY PHI1
-* phi1e falls with clk and rises only after phi2 has been low for about 1 ns (non-overlap).
+* phi1e falls with clk and rises only after phi2 has been low for about 1.5 ns (non-overlap).
 * The delays are RC sections into an inverter: one slow edge costs the simulator far fewer
 * time points than a chain of delay cells, and the time is not critical to 20%.
 xphi2_hold_resistor phi2_b phi2_hold_rc vss rppd w=0.5u l=7u b=0 ; 3.7 kohm at 260 ohm/sq, from the phi2_b driver
@@ -15,7 +15,7 @@ xphi2_off phi2_off phi2 phi2_late vdd vss sg13g2_nor2_1 ; taken at the driven ph
 xphi1e_gate phi1e_raw_b clock phi2_off vdd vss sg13g2_nand2_1
 
 * PHI1
-* phi1 falls 0.5 ns after phi1e and rises with it, so the bottom plates open after the top plates
+* phi1 falls about 0.7 ns after phi1e and rises with it, so the bottom plates open after the top plates
 xphi1e_late_resistor phi1e phi1e_late_rc vss rppd w=0.5u l=12.5u b=0 ; 6.6 kohm
 xphi1e_late_capacitor phi1e_late_rc vss cap_cmim w=5.5u l=5.5u ; 46 fF, RC 0.3 ns
 xphi1e_late_restore phi1e_late_b phi1e_late_rc vdd vss sg13g2_inv_1
@@ -36,7 +36,7 @@ xstrobe_drive strobe strobe_b vdd vss sg13g2_inv_4 ; four comparator clock input
 xphi1_gone_resistor phi1 phi1_gone_rc vss rppd w=0.5u l=31u b=0 ; 16 kohm
 xphi1_gone_capacitor phi1_gone_rc vss cap_cmim w=11.5u l=11.5u ; 0.2 pF, RC 3.2 ns, about 2.3 ns to mid-rail
 xphi1_gone_restore phi1_gone phi1_gone_rc vdd vss sg13g2_inv_1
-xclock_late_resistor clock clock_late_rc vss rppd w=0.5u l=21u b=0 ; 11 kohm, phi2 ends about 0.4 ns after phi2e
+xclock_late_resistor clock clock_late_rc vss rppd w=0.5u l=21u b=0 ; 11 kohm, phi2 ends about 0.8 ns after phi2e
 xclock_late_capacitor clock_late_rc vss cap_cmim w=5.5u l=5.5u ; 46 fF, RC 0.5 ns
 xclock_late_restore clock_b_late clock_late_rc vdd vss sg13g2_inv_1
 xphi2_gate phi2_raw_b clock_b_late phi1_gone vdd vss sg13g2_nand2_1
