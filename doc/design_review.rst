@@ -19,8 +19,8 @@ or the drawn core); they stay in ``signoff/pending`` until that part lands.
      - pn registered on the rising clk edge, the edge on which the calibration launches it, so the
        stage could take P(k+1) while the logic removes P(k). Nothing held the residue for the next stage.
      - serious
-     - The decoder registers pn, pn_en and pn_wide on the falling clk edge. clockgen exports phi2e,
-       which falls at the rising clk edge, ahead of phi2.
+     - The decoder latches pn, pn_en and pn_wide, closing as phi1e falls with clk. clockgen exports
+       phi2e, which falls at the rising clk edge, ahead of phi2.
      - stage_ramp drives pn from a register clocked on the rising edge and samples the next-stage load
        on phi2e. The flow constraint on pn as an output is *waiting* for the calibration logic.
    * - 2
@@ -34,7 +34,7 @@ or the drawn core); they stay in ``signoff/pending`` until that part lands.
      - DAC and shift switches closed at phi2 on the previous code held in the SR latch.
      - moderate
      - The SR latches are cleared by a pulse at the sampling edge, before the strobe, and each switch
-       group closes on phi2 and its comparators' ready signals.
+       group closes on phi2 and its comparators' latched decisions, both low until they decide.
      - stage_ramp, whose points alternate with conversions at the two extreme codes.
    * - 4
      - The 3Vref/4 comparators ran a signal pair against a threshold pair 187.5 mV apart, raising the
@@ -161,13 +161,17 @@ shown on that netlist, with the run that covers it now.
    * - 21
      - bootstrap_stress read 1.3525 V at fast_cold against the project's own 1.32 V row.
      - moderate
-     - BOOT_FIX
-     - bootstrap_stress at every corner.
+     - Not mended after two attempts. The overshoot is on the clock pins themselves (the driving
+       inverter's own kick above vdd), and series resistors on them made it worse (1.372 and 1.391 V).
+       The row stands in ``signoff/pending`` with its best figure (note on the clock overshoot).
+     - bootstrap_stress at every corner, and its own row at slow_cold with vdd = 1.32 V.
    * - 22
      - The vcmi reservoir, five cap_cmim of 75 um square (42 pF, about 28,000 um2), was ten times the
        capacitor array.
      - moderate
-     - VCMI_FIX
+     - vcmi comes from a divider of two 10 kohm rppd with one 2 pF cap_cmim (about 1,300 um2). The step
+       at each reset is common to both summing nodes and settles within the track phase; stage_ramp read
+       the same figures before and after at typ and slow_cold (note on the vcmi step at reset).
      - stage_ramp at every corner.
    * - 23
      - Line 6 of this table said that stage_ramp converts 40 points; it converts 16.
@@ -205,15 +209,18 @@ was designed, against the specification and the changed plan alone.
        logic alone brings a conversion to about 26 to 28 s, not 12 s. Idle logic adds device-load time
        but no iterations.
      - serious
-     - LOGIC_FIX
-     - The CPU table in the README.
+     - Latches in place of the flip-flops, one NAND and one inverter a control, a clock generator of
+       NAND, NOR and RC sections, a 1 ns largest step and a cheaper operating point, all together
+       (line 18).
+     - The CPU table in the README and the note on the CPU time of a whole-stage conversion.
    * - 26
      - The pn latches have no reset, and the NOR SR latches' operating point lands on their metastable
        point (Q = Qb = 0.647 V, 26.5 uA at tt), which leaves the ready and switch controls at mid-rail
        until the first clear pulse.
      - minor
-     - LATCH_FIX
-     - stage_ramp and peak_residue, whose warm-up conversions are not measured.
+     - The stage fixture starts the SR latches cleared and the launch register, the clocks and the
+       switch controls in their track-phase state; the warm-up conversions are not measured.
+     - stage_ramp at typ, slow_cold and fast_cold; the note on the latch and clock start states.
    * - 27
      - A comparator exactly at balance in noiseless ngspice may never become ready, so its switch
        group floats for the whole amplify phase.
@@ -228,5 +235,6 @@ was designed, against the specification and the changed plan alone.
        0.25 ns and the NMOS 0.52 ns after phi2 falls at ss, 1.08 V and 0 C, half of the 1 ns gap before
        phi1, and the two polarities skew by 0.1 to 0.4 ns.
      - minor
-     - DRIVE_FIX
-     - DRIVE_RUN
+     - Each NAND's phi2 input and each inverter are sized for their switch gates.
+     - The non-overlap table in the note on the decoder and clock generator: at least 0.89 ns at
+       fast_cold and 1.87 ns at slow_cold, from the switch gates opening to phi1e rising.
