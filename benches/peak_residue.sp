@@ -18,7 +18,7 @@ vpn_source pn_source 0 dc {vdd}
 xenable_level pn_en vdd_bench 0 sg13g2_tiehi
 vwide_source wide_source 0 dc 0
 rwide_source wide_source wide_data 200
-xwide_launch pn_wide launch_clock wide_data vdd_bench vdd_bench 0 sg13g2_dfrbpq_1
+xwide_launch pn_wide launch_clock wide_data vdd_bench 0 launch_register
 
 * CLOCK
 vclock clock_source 0 pulse({vdd} 0 50n 100p 100p 49.9n 100n)
@@ -51,7 +51,7 @@ let cycle = warm_up - 1
 let stop_time = cycle * 100n + 56n
 stop when time = $&stop_time
 let end_time = (warm_up + 4 * steps + 8 + 1) * 100n
-tran 0.2n $&end_time
+tran 0.2n $&end_time 0 1n
 
 * THRESHOLD SEARCH
 * Every trial is a whole conversion, so its residue counts towards the peak. The first trial of each
