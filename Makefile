@@ -1,7 +1,7 @@
 CORNER ?= typ
 JOBS ?= 8
 
-.PHONY: stage test tables stimulus signoff sim layout layout-plot
+.PHONY: stage test tables stimulus signoff sim layout layout-plot extract
 
 # MAIN JOB
 stage:
@@ -27,11 +27,15 @@ layout:
 	$(PYTHON_EXE) -c "import gdstk" 2>/dev/null || $(PYTHON_EXE) -m pip install -q gdstk
 	$(PYTHON_EXE) layout/mdac_core.py
 
+extract: layout
+	signoff extract layout/extract.toml mdac_core
+	python3 layout/merge_fingers.py build/extracted/mdac_core.spice build/extracted/mdac_core_merged.spice
+
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/mdac_core.gds doc/mdac_core_layout.png
 
 # SIGN-OFF
-signoff: layout
+signoff: extract
 	signoff run signoff/mdac_core.toml -j $(JOBS)
 	signoff run signoff/stage.toml -j $(JOBS)
 

@@ -29,8 +29,8 @@ save v(vinp) v(vinn) v(voutp) v(voutn) v(vrefp) v(vrefn) v(phi2e) v(pn) v(t0) v(
 save v(xstage.sump) v(xstage.sumn) v(vcm_in)
 let half = vdd / 2
 let warm_up = 2
-let steps = 5
-let span = 0.016
+let span = 0.008
+let resolution = 0.00101
 let margin = 0.001
 let nominal = vector(4)
 let nominal[0] = -0.75 * vref
@@ -40,9 +40,9 @@ let nominal[3] = 0.75 * vref
 let edge = vector(4)
 let adverse = vector(4)
 let error_found = vector(4)
-let converted = vector(32)
-let converted_comparator = vector(32)
-let converted_width = vector(32)
+let converted = vector(48)
+let converted_comparator = vector(48)
+let converted_width = vector(48)
 let conversion = 0
 
 * One transient carries every cycle. The deck stops 6 ns after each sampling instant, reads the
@@ -50,7 +50,7 @@ let conversion = 0
 let cycle = warm_up - 1
 let stop_time = cycle * 100n + 56n
 stop when time = $&stop_time
-let end_time = (warm_up + 4 * steps + 8 + 1) * 100n
+let end_time = (warm_up + 4 * 9 + 8 + 1) * 100n
 tran 0.2n $&end_time 0 1n
 
 * THRESHOLD SEARCH
@@ -59,43 +59,60 @@ tran 0.2n $&end_time 0 1n
 * The residue grows past Vref/2 between the nominal and the true threshold: below a threshold that
 * moved up, where P = +1 is adverse, and above one that moved down, where P = -1 is. The later trials
 * take that sign, so the trial that ends on that side of the bracket is the conversion at the peak.
+* The search halves +-8 mV to 1 mV in four trials. A threshold beyond that is sought again over the
+* next 16 mV outward from the last trial, and one beyond that ends the search at a bound.
 echo "comparator error_mv" > thresholds.txt
 foreach comparator 0 1 2 3
   let low = nominal[$comparator] - span
   let high = nominal[$comparator] + span
+  let low_tried = 0
+  let high_tried = 0
+  let widened = 0
+  let trial = 0
   let pn_level = vdd
-  let step = 0
-  while step <= steps
-    if step > 0
-      let decisions = v(t$comparator)
-      let decision = decisions[length(decisions) - 1]
-      if decision > half
-        let high = middle
-      else
-        let low = middle
+  let searching = 1
+  while searching
+    let middle = (low + high) / 2
+    let level_p = vcm + middle / 2
+    let level_n = vcm - middle / 2
+    alter vsignal_p dc = $&level_p
+    alter vsignal_n dc = $&level_n
+    alter vpn_source dc = $&pn_level
+    alter vwide_source dc = 0
+    let cycle = cycle + 1
+    let converted[conversion] = cycle
+    let converted_comparator[conversion] = $comparator
+    let converted_width[conversion] = 0
+    let conversion = conversion + 1
+    let stop_time = cycle * 100n + 56n
+    stop when time = $&stop_time
+    resume
+    let decisions = v(t$comparator)
+    let decision = decisions[length(decisions) - 1]
+    if decision > half
+      let high = middle
+      let high_tried = 1
+    else
+      let low = middle
+      let low_tried = 1
+    end
+    if (trial eq 0) & (decision > half)
+      let pn_level = 0
+    end
+    let trial = trial + 1
+    if high - low < resolution
+      let searching = 0
+      if (widened eq 0) & (low_tried eq 0)
+        let low = high - 2 * span
+        let widened = 1
+        let searching = 1
       end
-      if (step eq 1) & (decision > half)
-        let pn_level = 0
+      if (widened eq 0) & (high_tried eq 0)
+        let high = low + 2 * span
+        let widened = 1
+        let searching = 1
       end
     end
-    if step < steps
-      let middle = (low + high) / 2
-      let level_p = vcm + middle / 2
-      let level_n = vcm - middle / 2
-      alter vsignal_p dc = $&level_p
-      alter vsignal_n dc = $&level_n
-      alter vpn_source dc = $&pn_level
-      alter vwide_source dc = 0
-      let cycle = cycle + 1
-      let converted[conversion] = cycle
-      let converted_comparator[conversion] = $comparator
-      let converted_width[conversion] = 0
-      let conversion = conversion + 1
-      let stop_time = cycle * 100n + 56n
-      stop when time = $&stop_time
-      resume
-    end
-    let step = step + 1
   end
   let adverse[$comparator] = pn_level
   let edge[$comparator] = low - margin
@@ -103,7 +120,7 @@ foreach comparator 0 1 2 3
     let edge[$comparator] = high + margin
   end
   let error_mv = 1000 * ((low + high) / 2 - nominal[$comparator])
-  if (low < nominal[$comparator] - span + 0.0001) | (high > nominal[$comparator] + span - 0.0001)
+  if (low_tried eq 0) | (high_tried eq 0)
     echo "threshold search for t$comparator ended at a bound"
     let error_mv = 999
   end
