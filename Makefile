@@ -4,7 +4,7 @@ JOBS ?= 8
 .PHONY: stage test tables stimulus signoff sim layout layout-plot extract
 
 # MAIN JOB
-stage:
+stage: extract
 	signoff sim signoff/stage.toml stage_ramp --corner $(CORNER) -j 1
 
 # TESTS
@@ -39,5 +39,5 @@ signoff: extract
 	signoff run signoff/mdac_core.toml -j $(JOBS)
 	signoff run signoff/stage.toml -j $(JOBS)
 
-sim:
+sim: extract
 	signoff sim signoff/stage.toml $(BENCH) --corner $(CORNER) -j 1
