@@ -1,4 +1,4 @@
-peak_residue: bisect the four thresholds with the adverse PN sign, then convert beside each with wide PN
+peak_residue: bisect the four thresholds with the adverse PN sign, then convert beside the worst with wide PN
 .include cells/stage.spice
 .include benches/stage_fixture.spice
 
@@ -146,26 +146,32 @@ foreach comparator 0 1 2 3
   end
 end
 
-* WIDE PN AT THE THRESHOLDS
-* One conversion a comparator with PN at +-3Vref/16, 1 mV outside the bracket on the side of the peak,
-* because the decision at the bracket edge moved with the previous input.
-foreach comparator 0 1 2 3
-  let level_p = vcm + edge[$comparator] / 2
-  let level_n = vcm - edge[$comparator] / 2
-  let pn_level = adverse[$comparator]
-  alter vsignal_p dc = $&level_p
-  alter vsignal_n dc = $&level_n
-  alter vpn_source dc = $&pn_level
-  alter vwide_source dc = $&vdd
-  let cycle = cycle + 1
-  let converted[conversion] = cycle
-  let converted_comparator[conversion] = $comparator
-  let converted_width[conversion] = 1
-  let conversion = conversion + 1
-  let stop_time = cycle * 100n + 56n
-  stop when time = $&stop_time
-  resume
+* WIDE PN AT THE WORST THRESHOLD
+* One conversion with PN at +-3Vref/16, at the comparator whose threshold moved furthest, 1 mV outside
+* its bracket on the side of the peak, because the decision at the bracket edge moved with the previous
+* input. The wide PN unit adds the same step to the residue in every region, so the comparator with the
+* largest normal-width peak also has the largest wide one.
+let worst = 0
+foreach comparator 1 2 3
+  if abs(error_found[$comparator]) > abs(error_found[worst])
+    let worst = $comparator
+  end
 end
+let level_p = vcm + edge[worst] / 2
+let level_n = vcm - edge[worst] / 2
+let pn_level = adverse[worst]
+alter vsignal_p dc = $&level_p
+alter vsignal_n dc = $&level_n
+alter vpn_source dc = $&pn_level
+alter vwide_source dc = $&vdd
+let cycle = cycle + 1
+let converted[conversion] = cycle
+let converted_comparator[conversion] = worst
+let converted_width[conversion] = 1
+let conversion = conversion + 1
+let stop_time = cycle * 100n + 56n
+stop when time = $&stop_time
+resume
 let stop_time = (cycle + 1) * 100n + 2n
 stop when time = $&stop_time
 resume

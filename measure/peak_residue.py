@@ -17,6 +17,9 @@ CONVERSION_COLUMNS = ("comparator", "width", "vin", "residue", "reference", "pn"
 def evaluate(thresholds, conversions, vdd):
     """Threshold errors in mV (nan where the search ended at a bound) and the peak for each PN width.
 
+    The normal width needs conversions beside all four thresholds, the wide one a conversion beside the
+    threshold that moved furthest.
+
     Every figure is nan when a conversion left the working common mode.
     """
     figures = {}
@@ -32,10 +35,12 @@ def evaluate(thresholds, conversions, vdd):
     logic(conversions["pn"], vdd)
     if not working(conversions["output_cm"], conversions["summing_cm"]):
         return {name: float("nan") for name in figures} | {"peak_residue_vref": float("nan"), "peak_residue_wide_vref": float("nan")}
-    for width, name in ((0, "peak_residue_vref"), (1, "peak_residue_wide_vref")):
+    errors = dict(zip(thresholds["comparator"].astype(int), thresholds["error_mv"]))
+    worst = max(sorted(errors), key=lambda comparator: abs(errors[comparator]))
+    for width, name, expected in ((0, "peak_residue_vref", {0, 1, 2, 3}), (1, "peak_residue_wide_vref", {worst})):
         chosen = conversions["width"] == width
         comparators = set(conversions["comparator"][chosen].astype(int))
-        if not all(found.values()) or comparators != {0, 1, 2, 3}:
+        if not all(found.values()) or comparators != expected:
             figures[name] = float("nan")
             continue
         figures[name] = peak_residue_vref(conversions["residue"][chosen], conversions["reference"][chosen])
