@@ -21,6 +21,10 @@ rclock clock_source clk 50
 save v(vinp) v(vinn) v(voutp) v(voutn) v(vrefp) v(vrefn) v(phi2e) v(clk) v(t0) v(t1) v(t2) v(t3) v(pn) i(vsupply_stage)
 save v(xstage.sump) v(xstage.sumn) v(vcm_in)
 let stop_time = conversions * 100n + 2n
+* The stage's supply decoupling lets the whole-stage transient converge at reltol 1e-3, where a
+* conversion takes about half the time points of 1e-4 with the same figures.
+option reltol=1e-3
+
 * The largest step is 1 ns. With the 0.2 ns print step as the ceiling, half of the time points fell
 * in the settled part of each phase.
 tran 0.2n $&stop_time 0 1n

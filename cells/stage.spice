@@ -1,5 +1,11 @@
 .subckt stage vinp vinn clk vrefp vrefn vcm pn pn_en pn_wide voutp voutn phi2e t0 t1 t2 t3 vdd vss
 
+* SUPPLY DECOUPLING
+* A gate capacitor carries the stage's own switching current at each clock edge. Without it the
+* whole-stage transient at reltol 1e-3 stops with 'timestep too small' on vdd where phi2 and its
+* switches turn on.
+xsupply_decouple vss vdd vss vss sg13_lv_nmos w=500u l=2u ng=50 as=55p ad=55p ps=620u pd=620u ; about 16 pF in 1000 um2, ten times a MIM's density
+
 * CLOCKS AND BIAS
 xclockgen clk phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e strobe clear vdd vss clockgen
 xbias iota vcmi vcm vdd vss bias
