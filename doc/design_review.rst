@@ -137,7 +137,13 @@ shown on that netlist, with the run that covers it now.
        2-core machine would pass CI's 120 minutes. One whole-stage conversion cost about 31 s of CPU
        at typ, and peak_residue spent 31 cycles a sample.
      - serious
-     - CPU_FIX
+     - The logic went from 510 to 338 transistors (latches and NAND gates in the decoder, a clock
+       generator of NAND, NOR and RC sections), the operating point starts from the latches' and
+       clocks' track-phase state, and the largest step is 1 ns. A gate capacitor decouples the stage's
+       supply, so the whole-stage transients converge at reltol 1e-3 at every corner, with half the
+       time points. The drawn core is simulated with its fingers merged back into one device each.
+       peak_residue converts in its bisection trials, searches +-8 mV before it widens, and adds one
+       wide-PN conversion at the worst threshold: about 20 cycles a sample in place of 31.
      - The CPU table in the README, from the whole ``.ci/run`` in a fresh clone.
    * - 19
      - ota_loop printed pm_deg = 103.5 from an operating point with the outputs 0.57 V below vcm
