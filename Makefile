@@ -1,7 +1,7 @@
 CORNER ?= typ
 JOBS ?= 8
 
-.PHONY: stage test tables stimulus signoff sim layout layout-plot
+.PHONY: stage test tables stimulus signoff sim layout layout-plot couplings
 
 # MAIN JOB
 stage:
@@ -29,6 +29,11 @@ layout:
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/mdac_core.gds doc/mdac_core_layout.png
+
+# Each summing-node coupling of the extracted core against its mirror.
+couplings: layout
+	signoff extract signoff/mdac_core.toml mdac_core
+	python3 layout/couplings.py
 
 # SIGN-OFF
 signoff: layout

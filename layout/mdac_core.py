@@ -200,22 +200,31 @@ def mos(name, kind, w, l, ng, drain, gate, source, x, row, width=1.6, direct=(),
 # (ABBA for a common centroid), with a dummy finger at each end whose gate is tied to the source.
 # The first device's gates join above the fingers and the second's below, and the drains go to two
 # Metal2 bars at different heights. Returns the slot's edges, where the second's and the first's gate
-# bars end.
-def interdigitated(kind, w, l, order, first, second, source, x, row, direct=False, margin=1.5):
+# bars end; right_edge sets the slot to run from x to it.
+# The input pair (direct) is drawn to read the same turned through 180 degrees: its source bar lies in
+# the middle with each drain bar next to its own gate bar, both gate bars run the whole slot, and every
+# riser also crosses the upper gate bar.
+def interdigitated(kind, w, l, order, first, second, source, x, row, direct=False, margin=1.5, right_edge=None):
     units = len(order)
     ng = 2 * units + 2
     finger_w = round(w / (2 * order.count("a")) / 0.005) * 0.005
     cell = kit_cell(kind, w=f"{finger_w * ng:.3f}u", l=f"{l}u", ng=ng)
     active = extent(cell, ACTIV)
     finger = active[3] - active[1]
+    if right_edge is not None:
+        margin = snap((right_edge - x - active[2]) / 2)
     x0 = snap(x + margin)
     y = ROW_A if row == "A" else ROW_B - finger - 0.66
     top.add(gdstk.Reference(cell, (x0, y)))
     pitch = l + 0.38
     left, right = x0 - margin, x0 + active[2] + margin
+    if right_edge is not None:
+        left, right = x, right_edge
     strip = lambda s: x0 + 0.15 + s * pitch
     low = lambda f: x0 + 0.34 + f * pitch
     bars = {"s": y + 0.22, "a": y + finger - 0.22, "b": snap(y + finger / 2)}
+    if direct:
+        bars["s"], bars["b"] = bars["b"], bars["s"]
     gates = {"a": y + finger + 0.38, "b": y - 0.38}
     for level in bars.values():
         box(METAL2, x0, level - 0.14, x0 + active[2], level + 0.14)
@@ -243,26 +252,33 @@ def interdigitated(kind, w, l, order, first, second, source, x, row, direct=Fals
         vias[letter].append(middle)
     ends = {"a": right, "b": left}
     for letter in "ab":
-        xs = vias[letter] + [ends[letter]]
+        xs = vias[letter] + [ends[letter]] + ([left, right] if direct else [])
         box(METAL2, min(xs) - 0.2, gates[letter] - 0.14, max(xs) + 0.2, gates[letter] + 0.14)
 
     # dummy fingers, gate to the outer strip
+    # The input pair turns its first dummy's gate down.
     for f, outer in ((0, 0), (ng - 1, ng)):
         centre = low(f) + l / 2
-        box(GATPOLY, low(f), y + finger + 0.10, low(f) + l, y + finger + 0.66)
-        box(CONT, centre - 0.08, y + finger + 0.30, centre + 0.08, y + finger + 0.46)
-        box(METAL1, min(low(f), strip(outer) - 0.08), y + finger + 0.24, max(low(f) + l, strip(outer) + 0.08),
-            y + finger + 0.52)
-        box(METAL1, strip(outer) - 0.08, y + finger - 0.1, strip(outer) + 0.08, y + finger + 0.52)
+        edge, sign = (y, -1) if direct and f == 0 else (y + finger, 1)
+        near, far = sorted((edge + sign * 0.10, edge + sign * 0.66))
+        box(GATPOLY, low(f), near, low(f) + l, far)
+        near, far = sorted((edge + sign * 0.30, edge + sign * 0.46))
+        box(CONT, centre - 0.08, near, centre + 0.08, far)
+        near, far = sorted((edge + sign * 0.24, edge + sign * 0.52))
+        box(METAL1, min(low(f), strip(outer) - 0.08), near, max(low(f) + l, strip(outer) + 0.08), far)
+        near, far = sorted((edge - sign * 0.1, edge + sign * 0.52))
+        box(METAL1, strip(outer) - 0.08, near, strip(outer) + 0.08, far)
 
     # lifts, each gate's at the via of its own bar farthest from the other lifts
     nets = {"s": source, "a": first[1], "b": second[1]}
     span = active[2]
     taken = []
-    for index, role in enumerate("sab"):
+    for index, role in enumerate("bsa" if direct else "sab"):
         px = snap(x0 + span * (0.15 + 0.35 * index))
         lift(px, bars[role], row)
         vertical(nets[role], px, bars[role], row)
+        if direct:
+            box(METAL3, px - 0.14, bars[role], px + 0.14, gates["a"] + 1.0)
         taken.append(px)
     pins[(first[0], "g")] = (right, gates["a"])
     pins[(second[0], "g")] = (left, gates["b"])
@@ -275,8 +291,8 @@ def interdigitated(kind, w, l, order, first, second, source, x, row, direct=Fals
     return left, right
 
 
-def tap(net, x, row, well=False):
-    y = ROW_A if row == "A" else ROW_B - 1.66
+def tap(net, x, row, well=False, y=None):
+    y = y if y is not None else ROW_A if row == "A" else ROW_B - 1.66
     box(ACTIV, x, y, x + 1.0, y + 1.0)
     if not well:
         box(PSD, x - 0.1, y - 0.1, x + 1.1, y + 1.1)
@@ -397,11 +413,13 @@ def mim_low(top_net, bottom_net, size, x, y_top):
     starts = {bottom_net: x + 1.0, top_net: x + size - 2.0}
     for net, start in starts.items():
         sub = sub_y(net)
-        px = start
-        while (any(abs(px - other) < 0.8 for other in sub_reach_all())
-               or any(abs(px - island) < 3.6 for island in islands)):
-            px += 0.1 if net == bottom_net else -0.1
-        px = snap(px)
+        # nearest spot over the cap clear of the band's drops and islands
+        spots = [snap(x + 1.0 + index * 0.1) for index in range(int((size - 2.0) / 0.1) + 1)]
+        spots = [px for px in spots if all(abs(px - other) >= 0.8 for other in sub_reach_all())
+                 and all(abs(px - island) >= 3.6 for island in islands)]
+        if not spots:
+            raise SystemExit(f"no spot over the {top_net} cap for its {net} stack")
+        px = min(spots, key=lambda spot: abs(spot - start))
         if net == bottom_net:
             box(METAL5, px - 0.31, y_top, px + 0.31, level + 0.31)
             square(TOPVIA1, px, level, 0.42)
@@ -544,13 +562,14 @@ def array(bottom):
         square(TOPVIA1, (x0 + x1) / 2 + 2.255, (y0 + y1) / 2 + 2.255, 0.42)
 
     # summing strips and buses
+    # Every strip runs up over both buses, so each crosses the other side's bus and the vss lines alike.
     top_edge = origin(9, 0)[1] + 5.11
-    sump_level, sumn_level = top_edge + 2.2, top_edge + 9.12
+    sump_level, sumn_level = top_edge + 6.84, top_edge + 13.76
     xs = {"p": [], "n": []}
     for c in range(12):
         x = origin(0, c)[0] + 2.255
         level = sump_level if SIDES[c] == "p" else sumn_level
-        box(TOPMETAL2, x - 1.0, origin(0, c)[1] + 1.2, x + 1.0, level + 1.0)
+        box(TOPMETAL2, x - 1.0, origin(0, c)[1] + 1.2, x + 1.0, sumn_level + 1.0)
         square(TOPVIA2, x, level, 0.9)
         xs[SIDES[c]].append(x)
     lowest = origin(0, 0)[1] + 2.255 - 3.0
@@ -558,16 +577,21 @@ def array(bottom):
 
 
 def main():
-    array_top = ROW_B - 12.0 - 10.2
+    array_top = ROW_B - 12.0 - 16.2
     units, top_edge, sump_level, sumn_level, strips, origin, lowest = array(array_top - 85.11)
-    sump_x = strips["p"][0]
+    sump_x, sumn_x = strips["p"][0], strips["n"][1]
 
     # ROW A: PMOS AND MILLER CAPS
-    pair_width = snap(18 * 0.68 + 0.3)
-    sumn_x, _ = interdigitated("pmos", 65.33, 0.3, "abbaabba", ("xpinput_n", "pair_n", "sump"),
-                               ("xpinput_p", "pair_p", "sumn"), "tail", sump_x - pair_width - 3.0, "A", direct=True)
-    x = tap("tail", sump_x + 1.5, "A", well=True)
-    box(NWELL, sumn_x - 2.0, ROW_A - 1.2, x - 0.3, ROW_A + 16.5)
+    # The input pair spans the two stems, which continue the strips of columns 0 (p) and 2 (n).
+    interdigitated("pmos", 65.33, 0.3, "abbaabba", ("xpinput_p", "pair_p", "sumn"), ("xpinput_n", "pair_n", "sump"),
+                   "tail", sump_x, "A", direct=True, right_edge=sumn_x)
+    # tail taps, low beside the sump stem and high beside the sumn stem, each riser over the whole pair
+    pair_top = pins[("xpinput_p", "g")][1] - 0.38
+    tap("tail", sump_x - 2.5, "A", well=True)
+    x = tap("tail", sumn_x + 1.5, "A", well=True, y=pair_top - 1.0)
+    for riser in (sump_x - 2.0, sumn_x + 2.0):
+        box(METAL3, riser - 0.14, ROW_A, riser + 0.14, pair_top + 1.38)
+    box(NWELL, sump_x - 3.1, ROW_A - 1.2, x - 0.3, pair_top + 1.2)
     x += 2.4
     start = x
     x = mos("xpcascode_p", "pmos", 112, 0.5, 8, "first_p", "bias_cascode_p", "pair_p", x, "A")
@@ -613,8 +637,19 @@ def main():
     # ROW B: NMOS, CMFB CAPS AND RESISTORS
     mos("xntop_n", "nmos", 8, 0.13, 2, "sumn", "phi1e", "vcmi", sumn_x, "B", width=2.4, direct="d", anchor="d")
     mos("xntop_p", "nmos", 8, 0.13, 2, "sump", "phi1e", "vcmi", sump_x, "B", width=2.4, direct="d", anchor="d")
-    tap("vss", sumn_x + 1.0, "B")
-    x = sump_x + 1.0
+    # bias and CMFB devices, whose nets stand still, keep the clocked switches away from both stems
+    x = tap("vss", sump_x + 1.0, "B")
+    x = mos("xncascode_control", "nmos", 5.4, 1, 1, "load_control", "bias_cascode_n", "control_low", x, "B")
+    x = mos("xndiode_control", "nmos", 3, 1, 1, "control_low", "load_control", "vss", x, "B")
+    x = mos("xncascode_reference", "nmos", 5.4, 1, 1, "reference", "bias_cascode_n", "reference_low", x, "B")
+    x = mos("xnsink_reference", "nmos", 3, 1, 1, "reference_low", "bias_n", "vss", x, "B")
+    assert x <= pins[("xntop_n", "s")][0] - 0.2 + 0.05, "CMFB devices overlap the sumn switch"
+    x = tap("vss", sumn_x + 1.0, "B")
+    x = mos("xncascode_bias_n", "nmos", 5.4, 1, 1, "bias_n", "bias_cascode_n", "bias_n_low", x, "B")
+    x = mos("xnbias", "nmos", 3, 1, 1, "bias_n_low", "bias_n", "vss", x, "B")
+    x = mos("xncascode_bias", "nmos", 5.4, 1, 1, "bias_cascode_n", "bias_cascode_n", "cascode_mid", x, "B")
+    x = mos("xncascode_bottom", "nmos", 1, 1, 1, "cascode_mid", "bias_cascode_n", "vss", x, "B")
+    x = tap("vss", x + 0.2, "B")
     x = mos("xnflip_p", "nmos", 76, 0.13, 8, "cf_p", "phi2", "outp", x, "B")
     x = mos("xnflip_n", "nmos", 76, 0.13, 8, "cf_n", "phi2", "outn", x, "B")
     x = mos("xnreset_out", "nmos", 4, 0.13, 1, "outp", "phi1", "outn", x, "B")
@@ -634,15 +669,6 @@ def main():
     x = tap("vss", x + 0.2, "B")
     x = mos("xncascode_out_p", "nmos", 32, 0.5, 8, "outp", "bias_cascode_n", "drive_p", x, "B")
     x = mos("xncascode_out_n", "nmos", 32, 0.5, 8, "outn", "bias_cascode_n", "drive_n", x, "B")
-    x = tap("vss", x + 0.2, "B")
-    x = mos("xncascode_bias_n", "nmos", 5.4, 1, 1, "bias_n", "bias_cascode_n", "bias_n_low", x, "B")
-    x = mos("xnbias", "nmos", 3, 1, 1, "bias_n_low", "bias_n", "vss", x, "B")
-    x = mos("xncascode_bias", "nmos", 5.4, 1, 1, "bias_cascode_n", "bias_cascode_n", "cascode_mid", x, "B")
-    x = mos("xncascode_bottom", "nmos", 1, 1, 1, "cascode_mid", "bias_cascode_n", "vss", x, "B")
-    x = mos("xncascode_control", "nmos", 5.4, 1, 1, "load_control", "bias_cascode_n", "control_low", x, "B")
-    x = mos("xndiode_control", "nmos", 3, 1, 1, "control_low", "load_control", "vss", x, "B")
-    x = mos("xncascode_reference", "nmos", 5.4, 1, 1, "reference", "bias_cascode_n", "reference_low", x, "B")
-    x = mos("xnsink_reference", "nmos", 3, 1, 1, "reference_low", "bias_n", "vss", x, "B")
     x = tap("vss", x + 0.2, "B")
     for side in "pn":
         x = mos(f"xnshare_output_{side}", "nmos", 1, 0.13, 1, f"refresh_output_{side}", "phi1", f"out{side}", x, "B")
@@ -671,24 +697,40 @@ def main():
     # SUMMING NODES
     # sump and sumn come up from the array on TopMetal2 and drop straight onto the input gates and
     # the top-plate switches, so they never share the channel with a bottom-plate or output wire.
-    # The stems climb on either side of the input pair, and a vss line on TopMetal1 runs between the
-    # two buses; it reaches the dummy ring at the right-hand corner.
+    # The stems are the strips of columns 0 and 2 carried on up, each over a vss shield on TopMetal1.
+    # Both buses span all twelve strips, with vss lines on TopMetal1 below, between and above them at
+    # the same spacing, so each bus sees vss on both sides alike.
+    everything = strips["p"] + strips["n"]
+    west, east = min(everything) - 1.0, max(everything) + 1.0
+    corner_x = origin(9, 12)[0] + 2.255
+    for low, high in ((1.2, 4.2), (9.48, 11.12), (16.4, 19.4)):
+        box(TOPMETAL1, west - 0.5, top_edge + low, corner_x + 0.82, top_edge + high)
+    box(TOPMETAL1, corner_x - 0.82, origin(9, 12)[1] + 2.0, corner_x + 0.82, top_edge + 19.4)
+    # Both edge columns of the array are p, so sump couples about 8.5 fF more to the dummy ring and the
+    # substrate. A Metal5 plate on vss under the sumn bus gives sumn the same load; its 62.5 um length
+    # was set on the extracted netlist.
+    plate = 62.5
+    start = snap((west + east - plate) / 2)
+    box(METAL5, start, top_edge + 9.9, start + plate, top_edge + 15.5)
+    for index in range(int(plate / 5.0) + 1):
+        square(TOPVIA1, snap(start + 0.5 + index * (plate - 1.0) / int(plate / 5.0)), top_edge + 10.3, 0.42)
+    gate_top = max(pins[(gate, "g")][1] for gate in ("xpinput_n", "xpinput_p")) + 1.0
+    gate_low = min(pins[(gate, "g")][1] for gate in ("xpinput_n", "xpinput_p"))
     for net, level, stem_x, gate, switch in (("sump", sump_level, sump_x, "xpinput_n", "xntop_p"),
                                              ("sumn", sumn_level, sumn_x, "xpinput_p", "xntop_n")):
-        side = net[-1]
-        xs = strips[side] + [stem_x]
-        box(TOPMETAL1, min(xs) - 1.0, level - 1.0, max(xs) + 1.0, level + 1.0)
-        label(TOPMETAL1, net, min(xs), level)
+        box(TOPMETAL1, west, level - 1.0, east, level + 1.0)
+        label(TOPMETAL1, net, west + 1.0, level)
         gate_x, gate_y = pins[(gate, "g")]
         switch_x, switch_y = pins[(switch, "d")]
         stack(gate_x, gate_y, METAL2, TOPMETAL2)
         stack(switch_x, switch_y, METAL2, TOPMETAL2)
-        box(TOPMETAL2, stem_x - 1.0, level - 1.0, stem_x + 1.0, gate_y + 1.0)
-        square(TOPVIA2, stem_x, level, 0.9)
-    corner_x = origin(9, 12)[0] + 2.255
-    shield_y = top_edge + 5.66
-    box(TOPMETAL1, min(strips["p"]) - 1.5, shield_y - 0.82, corner_x + 0.82, shield_y + 0.82)
-    box(TOPMETAL1, corner_x - 0.82, origin(9, 12)[1] + 2.0, corner_x + 0.82, shield_y)
+        box(TOPMETAL2, stem_x - 1.0, level - 1.0, stem_x + 1.0, gate_top)
+        # vss under the stem up to the pair, clear of the switch's via stack
+        box(TOPMETAL1, stem_x - 2.0, top_edge + 19.4, stem_x + 2.0, switch_y - 0.95 - 1.64)
+        box(TOPMETAL1, stem_x - 2.0, switch_y + 0.95 + 1.64, stem_x + 2.0, gate_low - 0.95 - 1.64)
+        tie = stem_x + 1.3
+        square(TOPVIA1, tie, track_y["vss"] - 1.0, 0.42)
+        square(METAL5, tie, track_y["vss"] - 1.0, 0.62)
 
     # BOTTOM-PLATE BUSES
     # Metal2, with a vss line between every two. The first three vss lines flank the Cf buses up to the
@@ -711,6 +753,9 @@ def main():
             label(METAL2, net, x, top_edge + 7.5)
 
     # TRACKS
+    # The switch tracks under the stems end as far past the sumn stem as they start before the sump stem.
+    for net in ("phi1e", "vcmi"):
+        track_reach[net].append(snap(sump_x + sumn_x - min(track_reach[net])))
     for net in TRACKS:
         reach = track_reach[net] or [ARRAY_LEFT, ARRAY_LEFT + 3.0]
         box(METAL4, min(reach) - 0.3, track_y[net] - 0.13, max(reach) + 0.3, track_y[net] + 0.13)
