@@ -173,7 +173,9 @@ With the symmetric summing nodes, `signoff sim signoff/stage.toml stage_ramp --c
 | offset at the residue, least-squares fit with gain over the 16 conversions | not rerun | -0.29 mV | +0.046 mV |
 | largest error once the fitted offset is removed | not rerun | not rerun | 0.086 mV |
 
-The offset left is close to the +0.033 mV that the couplings away from the summing nodes gave in the trial above. stage_ramp on the extracted core was not run at the other corners; slow_cold reads 0.22 mV on the schematic.
+The offset left is close to the +0.033 mV that the couplings away from the summing nodes gave in the trial above.
+
+At slow_cold, `signoff sim signoff/stage.toml stage_ramp --corner slow_cold -j 1` on the same extracted core (10 min 34 s of wall time, 10 min 31 s of CPU) reads residue_error_mv 0.186 (0.22 on the schematic), code_error_lsb 0.472 and a fitted offset of +0.025 mV. stage_ramp on the extracted core was not run at slow_hot or fast_cold.
 
 **Miller-cap stack off its cap.** Moving the bias and CMFB devices next to the stems shifted the band's risers, and LVS then found comp_n joined to the comp_p rppd and to the top plate of the comp_p Miller cap.
 
