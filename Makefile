@@ -1,7 +1,7 @@
 CORNER ?= typ
 JOBS ?= 8
 
-.PHONY: stage test tables stimulus signoff sim layout layout-plot extract
+.PHONY: stage test tables stimulus signoff sim layout layout-plot extract couplings
 
 # MAIN JOB
 stage: extract
@@ -33,6 +33,10 @@ extract: layout
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/mdac_core.gds doc/mdac_core_layout.png
+
+# Each summing-node coupling of the extracted core against its mirror.
+couplings: extract
+	python3 layout/couplings.py
 
 # SIGN-OFF
 signoff: extract
