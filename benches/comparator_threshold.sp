@@ -76,14 +76,14 @@ option noinit
 save v(t0) v(below0) v(ready0) v(t1) v(below1) v(ready1) v(t2) v(below2) v(ready2) v(t3) v(below3) v(ready3)
 
 * SEARCH SETTINGS
-* The search first halves +-16 mV around the nominal threshold. A threshold beyond that is sought
-* again in the rest of the +-64 mV range, so most comparators take 5 trials instead of 7.
+* The search first halves +-8 mV around the nominal threshold. A threshold beyond that is sought
+* again in the rest of the +-64 mV range, so most comparators take 4 trials instead of 7.
 let nominal = vector(4)
 let nominal[0] = -0.375
 let nominal[1] = -0.125
 let nominal[2] = 0.125
 let nominal[3] = 0.375
-let inner = 0.016
+let inner = 0.008
 let outer = 0.064
 let resolution = 0.00101
 let sampling = 55e-9

@@ -51,9 +51,9 @@ let cycle = warm_up - 1
 let stop_time = cycle * 100n + 56n
 stop when time = $&stop_time
 let end_time = (warm_up + 4 * 9 + 8 + 1) * 100n
-* The stage's supply decoupling lets the whole-stage transient converge at reltol 1e-3, where a
-* conversion takes about half the time points of 1e-4 with the same figures.
-option reltol=1e-3
+* The search puts comparators within 1 mV of their thresholds, where a late decision meets the
+* phi2 edge, and there reltol 1e-3 stopped mismatch samples with 'timestep too small'; 3e-4 passes.
+option reltol=3e-4
 tran 0.2n $&end_time 0 1n
 
 * THRESHOLD SEARCH
