@@ -167,9 +167,11 @@ shown on that netlist, with the run that covers it now.
    * - 21
      - bootstrap_stress read 1.3525 V at fast_cold against the project's own 1.32 V row.
      - moderate
-     - Not mended after two attempts. The overshoot is on the clock pins themselves (the driving
-       inverter's own kick above vdd), and series resistors on them made it worse (1.372 and 1.391 V).
-       The row stands in ``signoff/pending`` with its best figure (note on the clock overshoot).
+     - Not mended after three attempts. The overshoot is on the clock pins themselves (the driving
+       inverter's own kick above vdd); series resistors on them made it worse (1.372 and 1.391 V), and
+       clock pins held inside the rails left 1.3272 V at slow_cold, where the sampling switch's gate
+       crosses vin + Vt near 1.329 V. The row stands in ``signoff/pending`` as out of reach at a 1.32 V
+       supply, with its best figure (notes on the clock overshoot and on the third attempt).
      - bootstrap_stress at every corner, and its own row at slow_cold with vdd = 1.32 V.
    * - 22
      - The vcmi reservoir, five cap_cmim of 75 um square (42 pF, about 28,000 um2), was ten times the

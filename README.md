@@ -22,30 +22,15 @@ Vref is 0.5 V (1 Vpp differential), VCM 0.6 V, the supply 1.08 to 1.32 V and the
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wiring) and from one `signoff run signoff/stage.toml` of this netlist in a fresh clone (`.ci/run`, 57 minutes on 8 cores, verdict SIGNOFF OPEN); none is from an extracted layout or the model yet. The worst case over the corners or samples is shown.
+The rows below are the specification's, with the worst case over the corners or mismatch samples. They come from one whole `.ci/run` in a fresh clone (RUN_NOTE). The MDAC core is drawn: residue_error and phase_margin run on the netlist that Magic extracts from its layout, with the rest of the stage on its schematic (signoff prints such mixed runs as "on the schematic"). Every other transistor figure is schematic. The model rows wait for the model.
 
-| row | limit | worst figure | where | bench |
-|---|---|---|---|---|
-| function_typ: code error, ideal backend with D_comp and PN removed | 2 LSB | 0.31 LSB | typ | stage_ramp |
-| function: the same at every corner | 2 LSB | 0.58 LSB | slow_cold | stage_ramp, four corners |
-| residue_error: against the ideal shifted transfer after a fitted gain | 0.5 mV | 0.22 mV | slow_cold | stage_ramp, four corners (schematic; the row asks for the extracted core) |
-| power at 10 MS/s, bench clock and reference excluded | 2.5 mW | 0.56 mW | typ | stage_ramp |
-| peak_residue with Vref/8 PN | 0.8 Vref | 0.669 Vref | typ, sample 16 of 20 | peak_residue |
-| pn_wide_peak with 3Vref/16 PN (stretch) | 1.0 Vref | 0.731 Vref | typ, sample 16 of 20 | peak_residue |
-| threshold sigma, -3Vref/4, -Vref/4, +Vref/4, +3Vref/4 | 10 mV | 4.57, 4.58, 4.40, 4.65 mV | typ, 30 samples | comparator_threshold |
-| phase_margin, amplify-phase loop with next-stage load | 60 deg | 78.8 deg | slow_cold | ota_loop, four corners (schematic; the row asks for the extracted core) |
-| cm_phase_margin | 45 deg | 74.9 deg | fast_cold | ota_loop, four corners |
-| startup_time, 1 us and 100 us supply ramps | 5 us | 0.86 us | slow_hot | bias_startup, four corners |
-| startup_current | 2 uA | 14.0 uA | slow_cold | bias_startup, four corners |
-| bootstrap_stress, the project's own row | 1.32 V | 1.3525 V, not met | fast_cold | bootstrap_stress, four corners |
-| sndr, gcal, model_gain | | not built | | the model and the calibration logic come later |
-| logic bench, reset and flow rows | | not built | | |
+RESULTS_TABLE
 
-Both planted start-up faults were caught in the same run.
+The layout of the core (`make layout-plot`, from build/gds/mdac_core.gds):
 
-The table is from the netlist before the logic cut. After the cut, stage_ramp alone was rerun with `signoff sim` at the four corners: 0.27, 0.29, 0.70 and 0.25 LSB and 0.037, 0.083, 0.224 and 0.022 mV at typ, slow_hot, slow_cold and fast_cold, 0.557 mW at typ (see the note on the CPU time of a whole-stage conversion). comparator_threshold was rerun at typ with 3 samples and found all four thresholds. peak_residue and the whole signoff run have not been rerun since.
+![Layout of the MDAC core](doc/mdac_core_layout.png)
 
-At typ the stage's fitted residue gain is 1.0002 and the residue error is 0.043 mV. The transfer is taken against the reference at the stage's pins, because the ladder's 62.5 uA drops 0.3 mV in each 5 ohm bench reference lead; against the bench's ideal 0.5 V an earlier typ run of the same netlist read 1.2 mV. The plot shows that run's 16 residues on the ideal shifted transfer (schematic, stage_ramp at typ in the signoff run, drawn by `doc/plot_transfer.py`, which needs matplotlib).
+The plot shows the 16 residues of an earlier stage_ramp run at typ on the ideal shifted transfer (schematic, drawn by `doc/plot_transfer.py`, which needs matplotlib).
 
 ![Measured residues on the ideal shifted transfer, stage_ramp at typ, schematic](doc/residue_transfer.png)
 
@@ -64,17 +49,19 @@ At typ the stage's fitted residue gain is 1.0002 and the residue error is 0.043 
 
 ## Use
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Magic, Netgen and KLayout as the machine has them, Python 3 with NumPy and pytest, gdstk in the kit's EDA Python for the layout (`make layout` installs it), and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make stage` | the main job: the whole stage on transistors converts its staircase at typ (`CORNER=slow_hot` for another corner) |
-| `make test` | the measurement tests |
-| `make signoff` | every check of `signoff/stage.toml` over all corners and mismatch samples |
+| `make stage` | the main job: draws and extracts the core, then the whole stage on transistors converts its staircase at typ (`CORNER=slow_hot` for another corner) |
+| `make test` | the tests of the measurement code and the finger merge |
+| `make signoff` | every check of `signoff/mdac_core.toml` (DRC, LVS, the extracted loop) and of `signoff/stage.toml` over all corners and mismatch samples |
 | `make sim BENCH=ota_loop CORNER=typ` | one bench at one corner while designing |
+| `make layout`, `make extract`, `make layout-plot` | the core's GDS in build/gds, Magic's netlist with merged fingers in build/extracted, the layout picture |
+| `make couplings` | each summing-node coupling of the extracted core against its mirror |
 | `make tables`, `make stimulus` | regenerate the sizing tables and the stage_ramp stimulus |
 
-`.ci/run` installs what it needs, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+`.ci/run` installs what it needs, runs `make test`, builds and extracts the core, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
 
 ## CPU time
 
@@ -109,6 +96,8 @@ Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for
 | bias | cells/bias.spice | constant-gm reference with an rppd resistor and a start-up branch; iota and vcmi |
 | stage | cells/stage.spice | the blocks wired together, with the DAC, shift and PN switches |
 
+The MDAC core is drawn by `layout/mdac_core.py` with gdstk from the kit's PCells: a common-centroid array of 102 units in a dummy ring with shielded bottom-plate tracks, summing nodes drawn as mirror images, and the input pair, second-stage drivers and output loads interdigitated with dummies (the note on the layout). Magic's netlist of it, with each transistor's fingers merged back into one device, stands in for the core in every bench of both configurations.
+
 The benches are plain ngspice decks in `benches/`. The measurement code in `measure/` turns their records into the residue error, the code error through an ideal backend and the peak residue; `tests/` holds its tests. Design failures and their fixes are kept in `doc/notes/`, and `doc/design_review.rst` lists the review findings and what covers each. `doc/crossings.md` has each block's shortest bench at the crossings of the corners that the specification's ranges allow. The two crossings of passives against transistors need corners of their own, in `crossings/stage_crossings.toml`, which stays outside `signoff/` so that CI does not run it.
 
-The calibration logic, the real-number model and the drawn MDAC core are not built yet; `signoff/pending` lists them with every row that is not met.
+The calibration logic and the real-number model are not built yet; `signoff/pending` lists them with every row that is not met.

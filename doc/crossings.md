@@ -1,6 +1,6 @@
 # Corner crossings
 
-The locked corners pair slow devices with the low supply and slow passives, and fast devices with the high supply, 0 C and fast passives. The specification's ranges (1.08 to 1.32 V, 0 to 70 C) also allow the crossings below, so we ran each block's shortest bench once at each of them, outside CI. Every figure here is from the schematic with estimated wiring, one ngspice run a bench and crossing, on the circuits of commit 4b071c0 of this branch, which has the new vcmi divider (see the note on the vcmi step at reset).
+The locked corners pair slow devices with the low supply and slow passives, and fast devices with the high supply, 0 C and fast passives. The specification's ranges (1.08 to 1.32 V, 0 to 70 C) also allow the crossings below, so we ran each block's shortest bench once at each of them, outside CI. The first table is from the schematic with estimated wiring, one ngspice run a bench and crossing, on the circuits of commit 4b071c0, which has the new vcmi divider (see the note on the vcmi step at reset) and the logic before its cut.
 
 | crossing | devices | vdd (V) | temp (C) | res, cap | command |
 |---|---|---|---|---|---|
@@ -45,21 +45,31 @@ The operating point of ota_loop was checked before its figures. The summing node
 - The OTA's DC gain falls to 69.5 dB with fast devices at 70 C and 1.08 V, under the 74 dB of the plan's budget. There the constant-gm bias gives 25.7 uA (20.2 uA at typ) through the bcs rppd, at the lowest supply. We did not trace which device loses the gain. ota_loop sweeps the input over +-60 uV, which cannot reach +-0.2 V a side below 76.5 dB, so its swing gain reads not reached. No row holds the DC gain. stage_ramp at that crossing judges what it does to the residue (below).
 - bias_startup, the phase margins and the comparators hold at every crossing.
 
+## ota_loop on the drawn core
+
+The table above ran ota_loop on the schematic core with estimated wiring. Once the core was drawn we ran ota_loop again at the four crossings, with the core extracted from its layout (fingers merged), the rest schematic and `rshunt=1e12`, on commit 2ca8a37:
+
+| crossing | pm_deg | cm_pm_deg | unity_mhz | dc_gain_db | dc_gain_swing_db | output_cm_mv |
+|---|---|---|---|---|---|---|
+| slow, cold, high supply | no operating point | | | | | |
+| fast, hot, low supply | 68.3 | 78.2 | 50.0 | 69.5 | 66.8 | 2.3 |
+| slow devices, fast passives | no operating point | | | | | |
+| fast devices, slow passives | 80.8 | 85.9 | 47.7 | 89.3 | 88.6 | 7.6 |
+
+At the two crossings with slow devices and passives that the locked corners do not pair, the operating point failed dynamic and true gmin stepping and source stepping, and the transient operating point that follows had not finished after 9 min of CPU (slow, cold, high supply) and 5 min (slow devices, fast passives), when we stopped them. The locked slow corners converge (71.8 deg at slow_cold). We have not found the cause; the schematic core converged at both crossings (83.7 and 74.1 deg above). The case is listed in signoff/pending. The widened DC sweep now reaches the swing at the fast, hot, low-supply crossing, where the first table read "not reached".
+
 ## stage_ramp, fast, hot and low supply
 
-`signoff sim signoff/stage.toml stage_ramp --corner fast_cold --at vdd=1.08 --at temp=70 -j 1`, whole stage on transistors, schematic, on commit 4b071c0 of this branch. The stage's logic (decoder, clockgen and the comparator gates) is this branch's, so the run has to be repeated on the logic that the merge brings.
+`signoff sim signoff/stage.toml stage_ramp --corner fast_cold --at vdd=1.08 --at temp=70 -j 1`, whole stage on transistors with the drawn core extracted and the rest schematic, on commit dbde1c7: the cut logic, the stage's supply decoupling at reltol 1e-3, and the core with symmetric summing nodes.
 
 | figure | fast, hot, low supply | typ, for comparison |
 |---|---|---|
-| function row: code_error_lsb | 0.242 | 0.308 |
-| residue_error row: residue_error_mv | 0.0094 | 0.0433 |
-| power row: power_mw | 0.624 | 0.559 |
-| stage_gain | 0.9994 | 1.0002 |
-| summing-node common mode at the end of amplify (V) | 0.2911 to 0.2914 | 0.2937 to 0.2940 |
-| output common mode at the end of amplify (V) | 0.5835 to 0.5836 | 0.5915 to 0.5917 |
-| vcmi at the sampling instants (V) | 0.30010 to 0.30017 | 0.30024 to 0.30031 |
-| CPU (min) | 12.5 | 15.3 |
+| function row: code_error_lsb | 0.420 | 0.393 |
+| residue_error row: residue_error_mv | 0.093 | 0.128 |
+| power row: power_mw | 0.624 | 0.558 |
+| stage_gain | 0.9990 | 0.9995 |
+| CPU (min) | 4.0 | 4.3 |
 
-The summing nodes and the outputs sit at their working levels, so the figures come from the working point. The lower OTA gain shows as a fitted stage gain 0.06% under 1, which the calibration takes out, while the residue error stays at 0.01 mV. The typ column is `signoff sim signoff/stage.toml stage_ramp --corner typ -j 1` on the same sources.
+The typ column is the same bench at typ on the same core (`signoff sim signoff/stage.toml stage_ramp --corner typ -j 1`, residue and code error from the run on the layout of commit f430644). Every conversion's output and summing-node common mode lay within the 50 mV that the bench's post script allows, so the figures come from the working point. The lower OTA gain at this crossing shows as a fitted stage gain 0.1% under 1, which the calibration takes out.
 
-In this first run signoff judged the residue_error row not measured, because 0.0094 mV looked to it like a figure without its unit's prefix. The figure is in mV (every one of the 16 conversions is within 0.01 mV of the fitted transfer), so signoff/stage.toml now lists residue_error_mv under the bench's as_printed. The same command on commit c704b04, which adds that line, gave the same figures to the last printed digit and judged the row met (12.9 min of CPU).
+An earlier run of this crossing, on the logic before the cut and the schematic core, read 0.0094 mV, and signoff judged the residue_error row not measured, because the figure looked to it like one without its unit's prefix. The figure is in mV, so signoff/stage.toml lists residue_error_mv and code_error_lsb under the bench's as_printed.

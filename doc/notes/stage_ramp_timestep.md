@@ -10,4 +10,6 @@
 - A 1 Tohm shunt on every node (rshunt=1e12) passed the slow_cold timing copy and stopped in the slow_cold `signoff sim` run at 454 ns.
 - An ideal 18 kohm resistor in place of the rppd of the phi1_gone delay passed the slow_cold timing copy. One run is not proof, and an ideal resistor is no design.
 
-**Fix.** The stage stays at reltol=1e-4, where the original netlist passed every corner and mismatch sample, and stage_ramp passed at all four corners with the cut logic and a largest step of 1 ns. The saving comes from the logic cut, the operating point and that step. We keep this case open: a restoring stage after the phi1_gone delay that switches faster, or a delay without the rppd, should be tried next. reltol=1e-3 would then halve the time points again (242 to 278 a conversion against 562 in the timing copies).
+**Fix.** A gate capacitor on the stage's supply (xsupply_decouple in cells/stage.spice, an NMOS of 500 um by 2 um, about 16 pF in 1000 um2) carries the stage's own switching current at each edge. With it, stage_ramp at reltol 1e-3 and a largest step of 1 ns passed typ, slow_hot, slow_cold, fast_cold and the fast, hot, low-supply crossing, with the figures of 1e-4 within 0.02 mV, in 4.0 to 4.5 min of CPU against 7 to 8 min (`signoff sim signoff/stage.toml stage_ramp --corner CORNER -j 1`, the deck setting `option reltol=1e-3` before its transient). A 20 pF cap_cmim in its place converged the same way at typ and slow_cold, in thirteen times the area. Neither a transmission gate of long devices in place of the rppd of the phi1_gone delay, nor 1 pF of decoupling, had helped.
+
+peak_residue did not follow: at reltol 1e-3 two of two mismatch samples stopped the same way at the phi2 edge, also with a largest step of 0.5 ns (one of two). Its bisection puts a comparator within 1 mV of its threshold, where the decision arrives late and meets the phi2 edge. peak_residue therefore runs at 3e-4, where two mismatch samples passed (`signoff sim signoff/stage.toml peak_residue --corner typ --samples 2 -j 2`, 7.5 min of CPU a sample). The block benches stay at the configuration's 1e-4.
