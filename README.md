@@ -24,7 +24,27 @@ Vref is 0.5 V (1 Vpp differential), VCM 0.6 V, the supply 1.08 to 1.32 V and the
 
 The rows below are the specification's, with the worst case over the corners or mismatch samples. They come from one whole `.ci/run` in a fresh clone (RUN_NOTE). The MDAC core is drawn: residue_error and phase_margin run on the netlist that Magic extracts from its layout, with the rest of the stage on its schematic (signoff prints such mixed runs as "on the schematic"). Every other transistor figure is schematic. The model rows wait for the model.
 
-RESULTS_TABLE
+| row | limit | worst figure | where | source | bench |
+|---|---|---|---|---|---|
+| function_typ: code error through an ideal backend with D_comp and PN removed | 2 LSB | 0.40 LSB | typ | extracted core, rest schematic | stage_ramp |
+| function: the same at every corner | 2 LSB | 0.49 LSB | slow_cold | extracted core, rest schematic | stage_ramp, four corners |
+| residue_error: against the ideal shifted transfer after a fitted gain | 0.5 mV | 0.161 mV | slow_cold | extracted core, rest schematic | stage_ramp, four corners |
+| power at 10 MS/s, bench clock and reference excluded | 2.5 mW | 0.559 mW | typ | extracted core, rest schematic | stage_ramp |
+| peak_residue with Vref/8 PN | 0.8 Vref | PEAK_NORMAL | PEAK_WHERE | extracted core, rest schematic | peak_residue, 20 samples |
+| pn_wide_peak with 3Vref/16 PN (stretch) | 1.0 Vref | PEAK_WIDE | PEAK_WHERE | extracted core, rest schematic | peak_residue, 20 samples |
+| threshold sigma, -3Vref/4, -Vref/4, +Vref/4, +3Vref/4 | 10 mV | 4.54, 4.64, 4.45, 4.72 mV | typ, 30 samples | schematic | comparator_threshold |
+| phase_margin, amplify-phase loop with next-stage load | 60 deg | 73.7 deg | slow_cold | extracted core, bias and switches schematic | ota_loop, four corners |
+| phase_margin of the drawn core alone, with the bench's bias | 60 deg | 72.8 deg | slow_hot | extracted core | ota_loop of signoff/mdac_core.toml, four corners |
+| cm_phase_margin | 45 deg | 81.5 deg | slow_hot | extracted core, rest schematic | ota_loop, four corners |
+| startup_time, 1 us and 100 us supply ramps | 5 us | 0.86 us | slow_hot | schematic | bias_startup, four corners |
+| startup_current | 2 uA | 14.0 uA | slow_cold | schematic | bias_startup, four corners |
+| bootstrap_stress, the project's own row | 1.32 V | 1.3525 V, not met | fast_cold | schematic | bootstrap_stress, four corners |
+| bootstrap_stress at slow_cold and 1.32 V, own row | 1.32 V | 1.3727 V, not met | slow_cold, 1.32 V | schematic | bootstrap_stress |
+| DRC, LVS of the drawn core | 0 errors, match | 0 errors, 171 devices and 27 ports match | | layout | signoff/mdac_core.toml |
+| sndr, gcal, model_gain | | not built | | model | the model and the calibration logic come later |
+| logic bench, reset and flow rows | | not built | | | |
+
+Both planted start-up faults and the planted layout fault (the stems cut off the input gates, caught by LVS) were caught. The core measures 205.7 um by 155.1 um (31,914 um2 in its bounding box, 3,875 fF of extracted wiring). bootstrap_stress stays unmet after three attempts and is listed as out of reach at a 1.32 V supply, with the reasons in `signoff/pending` and the note on the third attempt.
 
 The layout of the core (`make layout-plot`, from build/gds/mdac_core.gds):
 

@@ -72,31 +72,23 @@ The coupling between the summing nodes fell by a quarter, but the vss line betwe
 
 ## Loop on the extracted core
 
-The analog configuration signoff/mdac_core.toml holds only the drawn core, because a row of kind analog stands only when every cell of its bench is laid out. Its ota_loop bench is benches/ota_loop_core.sp: the core alone in phi2, with the bias block's two nodes set by the kit's resistors (an rppd of 35 kohm from iota to vss, vcmi from an rppd divider of vcm with 2 pF), the open input switches as NMOS of their size, and the next stage as a transmission gate on phi2e into its 0.25 pF plates. The differential analysis is shared with the stage's ota_loop through benches/amplify_loop.spice. The CMFB control and reference are pins of the core (cmfb_control, cmfb_reference), so both benches reach them by the same name on the schematic and on the extracted netlist.
+The analog configuration signoff/mdac_core.toml holds only the drawn core, because a row of kind analog stands only when every cell of its bench is laid out. Its ota_loop bench is benches/ota_loop_core.sp: the core alone in phi2, with the bias block's two nodes set by the kit's resistors (an rppd of 35 kohm from iota to vss, vcmi from an rppd divider of vcm with 2 pF), the open input switches as NMOS of their size, and the next stage as a transmission gate on phi2e into its 0.25 pF plates. The differential analysis is shared with the stage's ota_loop through benches/amplify_loop.spice. The CMFB control and reference are pins of the core (cmfb_control, cmfb_reference), so both benches reach them by the same name on the schematic and on the extracted netlist. Both configurations simulate Magic's netlist with each transistor's fingers merged back into one device (make extract), which reads about 2 deg more phase margin than the fingers apart.
 
-`signoff run signoff/mdac_core.toml -j 1` on the symmetric summing nodes (SIGNOFF PASS: DRC, LVS, the row at four corners and the planted fault), extracted core with the bench's bias; the previous layout in brackets:
+From the whole `.ci/run` in a fresh clone of commit 2ca8a37 (signoff/mdac_core.toml SIGNOFF PASS, and ota_loop of signoff/stage.toml with the bias block and the bootstraps as schematic):
 
 | figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| pm_deg | 73.92 (73.69) | 71.06 (70.87) | 74.17 (74.01) | 74.54 (74.28) |
-| unity_mhz | 46.07 (46.46) | 30.00 (30.23) | 34.49 (34.76) | 67.76 (68.40) |
-| dc_gain_db | 87.32 (87.32) | 85.32 (85.32) | 89.68 (89.68) | 87.03 (87.03) |
-| feedback_factor | 0.2420 (0.2432) | 0.2593 (0.2610) | 0.2567 (0.2583) | 0.2146 (0.2148) |
-| summing_cap_ff | 472 (462) | 367 (353) | 389 (375) | 664 (662) |
+| pm_deg, core alone | 75.89 | 72.76 | 75.95 | 76.81 |
+| unity_mhz, core alone | 46.9 | 30.5 | 35.0 | 69.2 |
+| pm_deg, in the stage's bench | 75.12 | 74.37 | 73.66 | 74.40 |
+| cm_pm_deg, in the stage's bench | 82.91 | 81.52 | 82.43 | 83.38 |
+| unity_mhz, in the stage's bench | 46.9 | 35.3 | 34.7 | 61.9 |
+| cm_unity_mhz | 16.8 | 13.3 | 13.0 | 21.1 |
+| dc_gain_db | 87.34 | 84.17 | 89.82 | 88.02 |
+| feedback_factor at 1 MHz | 0.2440 | 0.2583 | 0.2592 | 0.2215 |
+| summing_cap_ff | 455 | 375 | 368 | 598 |
 
-The stage configuration runs benches/ota_loop.sp on the extracted core, with the bias block and the bootstraps as schematic (`signoff sim signoff/stage.toml ota_loop --corner CORNER -j 1`). These figures are from the previous layout and were not rerun on the symmetric summing nodes:
-
-| figure | typ | slow_hot | slow_cold | fast_cold | typ, schematic |
-|---|---|---|---|---|---|
-| pm_deg | 72.91 | 72.39 | 71.75 | 71.95 | 80.41 |
-| cm_pm_deg | 83.38 | 81.83 | 82.81 | 83.99 | 75.96 |
-| unity_mhz | 46.43 | 35.05 | 34.48 | 61.25 | 51.62 |
-| cm_unity_mhz | 16.48 | 13.05 | 12.78 | 20.78 | 21.22 |
-| dc_gain_db | 87.35 | 84.18 | 89.82 | 88.04 | 87.35 |
-| feedback_factor | 0.2433 | 0.2580 | 0.2589 | 0.2205 | 0.2797 |
-| summing_cap_ff | 461 | 378 | 370 | 608 | 194 |
-
-The schematic column is `signoff sim signoff/stage.toml ota_loop --corner typ --schematic -j 1`. The first cut gave 70.7, 69.7, no figure and 70.4 deg. The common-mode loop is slower than on the schematic: control carries 57 fF of wiring, of which 8.8 fF (outp) and 11.2 fF (outn) lie in parallel with the sense caps.
+The schematic core read 80.4 deg at typ (`signoff sim signoff/stage.toml ota_loop --corner typ --schematic -j 1`). The common-mode loop is slower than on the schematic (21.2 MHz at typ): control carries 57 fF of wiring, of which about 20 fF lies in parallel with the sense caps.
 
 ## What summing_cap_ff measures on a drawn array
 
