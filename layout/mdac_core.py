@@ -592,21 +592,16 @@ def main():
     for riser in (sump_x - 2.0, sumn_x + 2.0):
         box(METAL3, riser - 0.14, ROW_A, riser + 0.14, pair_top + 1.38)
     box(NWELL, sump_x - 3.1, ROW_A - 1.2, x - 0.3, pair_top + 1.2)
-    x += 2.4
-    start = x
-    x = mos("xpcascode_p", "pmos", 112, 0.5, 8, "first_p", "bias_cascode_p", "pair_p", x, "A")
-    x = tap("pair_p", x, "A", well=True)
-    well(start - 0.6, x - 0.3)
-    x += 2.4
-    start = x
-    x = mos("xpcascode_n", "pmos", 112, 0.5, 8, "first_n", "bias_cascode_p", "pair_n", x, "A")
-    x = tap("pair_n", x, "A", well=True)
-    well(start - 0.6, x - 0.3)
-    x += 2.4
-    start = x
-    x = mos("xpfeed", "pmos", 9.333, 0.3, 1, "bias_n", "divider_middle", "bias_feed", x, "A")
-    x = tap("bias_feed", x, "A", well=True)
-    well(start - 0.6, x - 0.3)
+    # cascodes and the bias feed, each in a well on its own source
+    for name, width, length, fingers, drain, gate, source in (
+            ("xpcascode_p", 112, 0.5, 8, "first_p", "bias_cascode_p", "pair_p"),
+            ("xpcascode_n", 112, 0.5, 8, "first_n", "bias_cascode_p", "pair_n"),
+            ("xpfeed", 9.333, 0.3, 1, "bias_n", "divider_middle", "bias_feed")):
+        x += 2.4
+        start = x
+        x = mos(name, "pmos", width, length, fingers, drain, gate, source, x, "A")
+        x = tap(source, x, "A", well=True)
+        well(start - 0.6, x - 0.3)
     x += 2.4
     start = x
     x = tap("vdd", x, "A", well=True)
