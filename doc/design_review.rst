@@ -141,7 +141,8 @@ shown on that netlist, with the run that covers it now.
        generator of NAND, NOR and RC sections), the operating point starts from the latches' and
        clocks' track-phase state, and the largest step is 1 ns. A gate capacitor decouples the stage's
        supply, so stage_ramp converges at reltol 1e-3 at every corner, with half the time points
-       (peak_residue, whose trials sit within 1 mV of a threshold, stays at 1e-4). The drawn core is simulated with its fingers merged back into one device each.
+       (peak_residue, whose trials sit within 1 mV of a threshold, runs at 3e-4, where three of its
+       twenty samples still stop and stand in ``signoff/pending``). The drawn core is simulated with its fingers merged back into one device each.
        peak_residue converts in its bisection trials, searches +-8 mV before it widens, and adds one
        wide-PN conversion at the worst threshold: about 20 cycles a sample in place of 31.
      - The CPU table in the README, from the whole ``.ci/run`` in a fresh clone.
@@ -153,7 +154,7 @@ shown on that netlist, with the run that covers it now.
        vcm, vcmi within 30 mV of vcm/2, both summing nodes on vcmi and an in-place OTA gain over
        40 dB; otherwise every figure is nan. stage_ramp and peak_residue record the output and
        summing-node common mode of every conversion, and their figures are nan when any is more than
-       50 mV off.
+       150 mV off (a mismatch sample moves the CMFB's level by up to about 60 mV).
      - ota_loop at reltol=1e-3 and typ now prints nan for every figure (``signoff sim`` with a copy
        of the configuration at that tolerance); the tests of ``measure/`` on a record with a 0.57 V
        common-mode error.

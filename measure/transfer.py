@@ -98,14 +98,15 @@ def peak_from_thresholds(threshold_errors, pn_fraction, vref=VREF):
 
 
 # OPERATING STATE
-COMMON_MODE_LIMIT = 0.05
+COMMON_MODE_LIMIT = 0.15
 
 
 def working(output_cm, summing_cm, limit=COMMON_MODE_LIMIT):
     """True when every output common mode lies within limit of vcm and every summing node within limit of vcm/2.
 
-    Both columns hold deviations in V. A stage whose OTA or CMFB started in a wrong state still
-    converts, and its figures must not be read as the circuit's.
+    Both columns hold deviations in V. A stage whose OTA or CMFB started in a wrong state (outputs
+    0.57 V off) still converts, and its figures must not be read as the circuit's. A mismatch sample
+    moves the CMFB's level by up to about 60 mV, which is still the working state.
     """
     deviations = np.concatenate([np.ravel(output_cm), np.ravel(summing_cm)]).astype(float)
     if deviations.size == 0 or not np.all(np.isfinite(deviations)):

@@ -257,7 +257,7 @@ def test_stage_ramp_prints_nan_off_the_working_state():
         "output_cm": np.zeros(vin.size), "summing_cm": np.zeros(vin.size),
     }
     assert evaluate(records, vdd)["residue_error_mv"] < 1e-9
-    for column, offset in (("output_cm", -0.571), ("summing_cm", 0.06), ("output_cm", 0.051)):
+    for column, offset in (("output_cm", -0.571), ("summing_cm", 0.16), ("output_cm", 0.151)):
         shifted = dict(records)
         shifted[column] = records[column].copy()
         shifted[column][3] = offset
@@ -265,8 +265,9 @@ def test_stage_ramp_prints_nan_off_the_working_state():
 
 
 def test_working_state_limit_and_garbled_input():
-    assert working([0.049, -0.049], [0.0])
-    assert not working([0.0], [-0.051])
+    assert working([0.149, -0.149], [-0.061])
+    assert not working([0.0], [-0.151])
+    assert not working([0.151], [0.0])
     with pytest.raises(MeasurementError):
         working([], [])
     with pytest.raises(MeasurementError):
