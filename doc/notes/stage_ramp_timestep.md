@@ -12,4 +12,4 @@
 
 **Fix.** A gate capacitor on the stage's supply (xsupply_decouple in cells/stage.spice, an NMOS of 500 um by 2 um, about 16 pF in 1000 um2) carries the stage's own switching current at each edge. With it, stage_ramp at reltol 1e-3 and a largest step of 1 ns passed typ, slow_hot, slow_cold, fast_cold and the fast, hot, low-supply crossing, with the figures of 1e-4 within 0.02 mV, in 4.0 to 4.5 min of CPU against 7 to 8 min (`signoff sim signoff/stage.toml stage_ramp --corner CORNER -j 1`, the deck setting `option reltol=1e-3` before its transient). A 20 pF cap_cmim in its place converged the same way at typ and slow_cold, in thirteen times the area. Neither a transmission gate of long devices in place of the rppd of the phi1_gone delay, nor 1 pF of decoupling, had helped.
 
-peak_residue did not follow: at reltol 1e-3 two of two mismatch samples stopped the same way at the phi2 edge, also with a largest step of 0.5 ns (one of two). Its bisection puts a comparator within 1 mV of its threshold, where the decision arrives late and meets the phi2 edge. At 3e-4 two samples passed by hand (`signoff sim signoff/stage.toml peak_residue --corner typ --samples 2 -j 2`, 7.5 min of CPU a sample), but the whole sign-off run of commit 2ca8a37 then lost samples 12, 17 and 19 of 20 to the same stop. A second whole run at 1e-4 lost sample 10 to its operating point (dynamic and true gmin stepping, source stepping and the transient operating point all failed), and was stopped before its end. Changing reltol with `option` while the transient is paused does not help: the next resume starts a new analysis. peak_residue runs at 3e-4, and the three samples stand in signoff/pending; the cause of the stop at the phi2 edge is still open.
+peak_residue did not follow: at reltol 1e-3 two of two mismatch samples stopped the same way, also with a largest step of 0.5 ns (one of two). At 3e-4 the whole sign-off run of commit 2ca8a37 lost samples 12, 17 and 19 of 20 to the same stop, and a second whole run at 1e-4 lost sample 10 to its operating point (dynamic and true gmin stepping, source stepping and the transient operating point all failed) and was stopped before its end. Changing reltol with `option` while the transient is paused does not help: the next resume starts a new analysis. The note on the solver stops of peak_residue has what we found later and how the bench now runs at 1e-3.
