@@ -6,9 +6,9 @@ peak_residue: bisect the four thresholds with the adverse PN sign, then convert 
 xstage vinp vinn clk vrefp vrefn vcm_in pn pn_en pn_wide voutp voutn phi2e t0 t1 t2 t3 vdd_stage 0 stage
 
 * INPUT
-* The bench moves the input, PN and width between cycles by rewriting their ramps, each change a 1 ns
-* ramp 2 ns after the pause. A 20 pF shunt behind the 50 ohm source settles the input long before the
-* next sampling instant.
+* The bench sets the input, PN and width of each cycle by rewriting the sources' ramps, each change a
+* 1 ns ramp 8 ns after the previous sampling instant. A 20 pF shunt behind the 50 ohm source settles the
+* input long before the next one.
 vsignal_p signal_p 0 pwl(0 {vcm} 1 {vcm})
 vsignal_n signal_n 0 pwl(0 {vcm} 1 {vcm})
 rsignal_p signal_p vinp 50
@@ -22,7 +22,11 @@ rwide_source wide_source wide_data 200
 xwide_launch pn_wide launch_clock wide_data vdd_bench 0 launch_register
 
 * CLOCK
-vclock clock_source 0 pulse({vdd} 0 50n 100p 100p 49.9n 100n)
+* The flat corners from 2.4 to 7 ns after the falling edge are breakpoints that keep the time step
+* short over the phi2 edge and on the first steps after the pause at 6 ns. A search trial leaves a
+* comparator within 1 mV of its threshold, and at reltol 1e-3 the late decision at that edge, or the
+* first step after a pause, stopped mismatch samples with 'timestep too small'.
+vclock clock_source 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 52.4n 0 52.6n 0 52.8n 0 53.0n 0 53.2n 0 53.4n 0 53.6n 0 53.8n 0 54.0n 0 54.2n 0 54.4n 0 54.6n 0 54.8n 0 55.0n 0 55.2n 0 55.4n 0 55.6n 0 55.8n 0 56.0n 0 56.2n 0 56.4n 0 56.6n 0 56.8n 0 57.0n 0 99.9n 0 100n {vdd}) r=0
 rclock clock_source clk 50
 
 .control
@@ -38,237 +42,216 @@ let nominal[0] = -0.75 * vref
 let nominal[1] = -0.25 * vref
 let nominal[2] = 0.25 * vref
 let nominal[3] = 0.75 * vref
-let edge = vector(4)
-let adverse = vector(4)
-let error_found = vector(4)
+let low = nominal - span
+let high = nominal + span
+let low_tried = 0 * vector(4)
+let high_tried = 0 * vector(4)
+let widened = 0 * vector(4)
+let trial = 0 * vector(4)
+let adverse = 0 * vector(4) + vdd
+let phase = 0 * vector(4)
+let edge = 0 * vector(4)
+let error_found = 0 * vector(4)
+let round_comparator = vector(4)
+let round_level = vector(4)
+let round_pn = vector(4)
+let round_wide = vector(4)
+let round_cycle = vector(4)
 let decisions = vector(4)
 let converted = vector(48)
 let converted_comparator = vector(48)
 let converted_width = vector(48)
 let conversion = 0
 
-* One transient carries every cycle. The deck pauses 6 ns after each sampling instant, reads the
-* decisions and sets the input, PN and width of the next cycle by rewriting the sources' ramps, each
-* change a 1 ns ramp 2 ns after the pause.
-* ngspice stops a mismatch sample now and then with 'timestep too small' on vdd_stage, at a pause or at
-* a phi2 edge, and a small change of step or stimulus moves or removes the stop. A stopped search
-* starts again from the operating point with a largest step 0.8 times the last, five attempts at most.
+* THRESHOLD SEARCH
+* Every trial is a whole conversion, so its residue counts towards the peak. The first trial of each
+* comparator sits on the nominal threshold with P = +1 and tells which side the threshold moved to.
+* The residue grows past Vref/2 between the nominal and the true threshold: below a threshold that
+* moved up, where P = +1 is adverse, and above one that moved down, where P = -1 is. The later trials
+* take that sign, so the trial that ends on that side of the bracket is the conversion at the peak.
+* The search halves +-8 mV to 1 mV in four trials. A threshold beyond that is sought again over the
+* next 16 mV outward from the last trial, and one beyond that ends the search at a bound.
+* A threshold that moved down keeps the first trial, taken with P = +1, as the upper end of its bracket
+* when every later trial fell below it; one more conversion there with P = -1 follows.
+* Last comes one conversion with PN at +-3Vref/16 at the comparator whose threshold moved furthest, 1 mV
+* outside its bracket on the side of the peak, because the decision at the bracket edge moved with the
+* previous input. The wide PN unit adds the same step to the residue in every region, so the comparator
+* with the largest normal-width peak also has the largest wide one.
+* The four searches run in rounds of one trial each, so the transient pauses once a round. ngspice
+* stopped mismatch samples with 'timestep too small' on the first step after a pause now and then,
+* and a pause each cycle stopped one sample in four at reltol 1e-3.
 option reltol=1e-3
 let end_time = (warm_up + 4 * 9 + 8 + 1) * 100n
-let largest_step = 0.5n
-let attempt = 0
-let finished = 0
-while (finished eq 0) & (attempt < 5)
+let cycle = warm_up - 1
+let stop_time = cycle * 100n + 56n
+stop when time = $&stop_time
+tran 0.2n $&end_time 0 0.5n
+echo "comparator error_mv" > thresholds.txt
+let held_level = 0
+let held_pn = vdd
+let held_wide = 0
+let wide_done = 0
+let searching = 1
+while searching
 
-  * START
-  delete all
-  alter @vsignal_p[pwl] = [ 0 $&vcm 1 $&vcm ]
-  alter @vsignal_n[pwl] = [ 0 $&vcm 1 $&vcm ]
-  alter @vpn_source[pwl] = [ 0 $&vdd 1 $&vdd ]
-  alter @vwide_source[pwl] = [ 0 0 1 0 ]
-  let level = 0
-  let pn_level = vdd
-  let wide_level = 0
-  let applied_level = 0
-  let applied_pn = vdd
-  let applied_wide = 0
-  let conversion = 0
-  let cycle = warm_up - 1
+  * NEXT ROUND
+  let count = 0
+  let k = 0
+  while k < 4
+    if phase[k] < 2
+      let round_comparator[count] = k
+      let round_level[count] = (low[k] + high[k]) / 2
+      let round_pn[count] = adverse[k]
+      let round_wide[count] = 0
+      if phase[k] eq 1
+        let round_level[count] = edge[k]
+        let round_pn[count] = 0
+      end
+      let count = count + 1
+    end
+    let k = k + 1
+  end
+  if (count eq 0) & (wide_done eq 0)
+    let worst = 0
+    let k = 1
+    while k < 4
+      if abs(error_found[k]) > abs(error_found[worst])
+        let worst = k
+      end
+      let k = k + 1
+    end
+    let round_comparator[0] = worst
+    let round_level[0] = edge[worst]
+    let round_pn[0] = adverse[worst]
+    let round_wide[0] = vdd
+    let count = 1
+    let wide_done = 1
+  end
+  if count eq 0
+    let searching = 0
+    break
+  end
+
+  * RAMPS OF THE ROUND
+  let held_p = vcm + held_level / 2
+  let held_n = vcm - held_level / 2
+  set points_p = ( 0 $&held_p )
+  set points_n = ( 0 $&held_n )
+  set points_pn = ( 0 $&held_pn )
+  set points_wide = ( 0 $&held_wide )
+  let k = 0
+  while k < count
+    let cycle = cycle + 1
+    let round_cycle[k] = cycle
+    let ramp_start = cycle * 100n - 42n
+    let ramp_end = cycle * 100n - 41n
+    let held_p = vcm + held_level / 2
+    let held_n = vcm - held_level / 2
+    let level_p = vcm + round_level[k] / 2
+    let level_n = vcm - round_level[k] / 2
+    let pn_level = round_pn[k]
+    let wide_level = round_wide[k]
+    set points_p = ( $points_p $&ramp_start $&held_p $&ramp_end $&level_p )
+    set points_n = ( $points_n $&ramp_start $&held_n $&ramp_end $&level_n )
+    set points_pn = ( $points_pn $&ramp_start $&held_pn $&ramp_end $&pn_level )
+    set points_wide = ( $points_wide $&ramp_start $&held_wide $&ramp_end $&wide_level )
+    let held_level = round_level[k]
+    let held_pn = pn_level
+    let held_wide = wide_level
+    let converted[conversion] = cycle
+    let converted_comparator[conversion] = round_comparator[k]
+    let converted_width[conversion] = 0
+    if wide_level > half
+      let converted_width[conversion] = 1
+    end
+    let conversion = conversion + 1
+    let k = k + 1
+  end
+  let held_p = vcm + held_level / 2
+  let held_n = vcm - held_level / 2
+  set points_p = ( $points_p 1 $&held_p )
+  set points_n = ( $points_n 1 $&held_n )
+  set points_pn = ( $points_pn 1 $&held_pn )
+  set points_wide = ( $points_wide 1 $&held_wide )
+  alter @vsignal_p[pwl] = [ $points_p ]
+  alter @vsignal_n[pwl] = [ $points_n ]
+  alter @vpn_source[pwl] = [ $points_pn ]
+  alter @vwide_source[pwl] = [ $points_wide ]
   let stop_time = cycle * 100n + 56n
   stop when time = $&stop_time
-  tran 0.2n $&end_time 0 $&largest_step
-  let wave = time
-  let stopped = 0
-  if wave[length(wave) - 1] < stop_time - 1p
-    let stopped = 1
-  end
+  resume
 
-  * THRESHOLD SEARCH
-  * Every trial is a whole conversion, so its residue counts towards the peak. The first trial of each
-  * comparator sits on the nominal threshold with P = +1 and tells which side the threshold moved to.
-  * The residue grows past Vref/2 between the nominal and the true threshold: below a threshold that
-  * moved up, where P = +1 is adverse, and above one that moved down, where P = -1 is. The later trials
-  * take that sign, so the trial that ends on that side of the bracket is the conversion at the peak.
-  * The search halves +-8 mV to 1 mV in four trials. A threshold beyond that is sought again over the
-  * next 16 mV outward from the last trial, and one beyond that ends the search at a bound.
-  * A threshold that moved down keeps the first trial, taken with P = +1, as the upper end of its bracket
-  * when every later trial fell below it; one more conversion there with P = -1 follows.
-  * Last comes one conversion with PN at +-3Vref/16 at the comparator whose threshold moved furthest, 1 mV
-  * outside its bracket on the side of the peak, because the decision at the bracket edge moved with the
-  * previous input. The wide PN unit adds the same step to the residue in every region, so the comparator
-  * with the largest normal-width peak also has the largest wide one.
-  echo "comparator error_mv" > thresholds.txt
-  let comparator = 0
-  let step = 0
-  if stopped eq 1
-    let step = 3
-  end
-  let low = nominal[0] - span
-  let high = nominal[0] + span
-  let low_tried = 0
-  let high_tried = 0
-  let widened = 0
-  let trial = 0
-  while step < 3
-    * NEXT CONVERSION
-    let width = 0
-    if step eq 0
-      let level = (low + high) / 2
-      let wide_level = 0
-    end
-    if step eq 1
-      let level = edge[comparator]
-      let pn_level = 0
-      let wide_level = 0
-    end
-    if step eq 2
-      let level = edge[comparator]
-      let pn_level = adverse[comparator]
-      let wide_level = vdd
-      let width = 1
-    end
-    let ramp_start = stop_time + 2n
-    let ramp_end = stop_time + 3n
-    let held_p = vcm + applied_level / 2
-    let held_n = vcm - applied_level / 2
-    let level_p = vcm + level / 2
-    let level_n = vcm - level / 2
-    alter @vsignal_p[pwl] = [ 0 $&held_p $&ramp_start $&held_p $&ramp_end $&level_p 1 $&level_p ]
-    alter @vsignal_n[pwl] = [ 0 $&held_n $&ramp_start $&held_n $&ramp_end $&level_n 1 $&level_n ]
-    alter @vpn_source[pwl] = [ 0 $&applied_pn $&ramp_start $&applied_pn $&ramp_end $&pn_level 1 $&pn_level ]
-    alter @vwide_source[pwl] = [ 0 $&applied_wide $&ramp_start $&applied_wide $&ramp_end $&wide_level 1 $&wide_level ]
-    let applied_level = level
-    let applied_pn = pn_level
-    let applied_wide = wide_level
-    let cycle = cycle + 1
-    let converted[conversion] = cycle
-    let converted_comparator[conversion] = comparator
-    let converted_width[conversion] = width
-    let conversion = conversion + 1
-    let stop_time = cycle * 100n + 56n
-    stop when time = $&stop_time
-    resume
-    let wave = time
-    if wave[length(wave) - 1] < stop_time - 1p
-      let stopped = 1
-      let step = 3
-    end
-    let wave = v(t0)
-    let last = length(wave) - 1
-    let decisions[0] = wave[last]
-    let wave = v(t1)
-    let decisions[1] = wave[last]
-    let wave = v(t2)
-    let decisions[2] = wave[last]
-    let wave = v(t3)
-    let decisions[3] = wave[last]
+  * DECISIONS OF THE ROUND
+  let k = 0
+  while k < count
+    let comparator = round_comparator[k]
+    let read_time = round_cycle[k] * 100n + 55n
+    meas tran decision_0 find v(t0) at=$&read_time > /dev/null
+    meas tran decision_1 find v(t1) at=$&read_time > /dev/null
+    meas tran decision_2 find v(t2) at=$&read_time > /dev/null
+    meas tran decision_3 find v(t3) at=$&read_time > /dev/null
+    let decisions[0] = decision_0
+    let decisions[1] = decision_1
+    let decisions[2] = decision_2
+    let decisions[3] = decision_3
+    let decision = decisions[comparator]
 
-    * WIDE PN DONE
-    if step eq 2
-      let step = 3
-    end
-
-    * NEXT COMPARATOR AFTER THE EXTRA CONVERSION
-    let advance = 0
-    if step eq 1
-      let advance = 1
+    * EXTRA CONVERSION DONE
+    if phase[comparator] eq 1
+      let phase[comparator] = 2
     end
 
     * BISECTION
-    if step eq 0
-      if decisions[comparator] > half
-        let high = level
-        let high_tried = 1
+    if (phase[comparator] eq 0) & (round_wide[k] < half)
+      let level = round_level[k]
+      if decision > half
+        let high[comparator] = level
+        let high_tried[comparator] = 1
       else
-        let low = level
-        let low_tried = 1
+        let low[comparator] = level
+        let low_tried[comparator] = 1
       end
-      if (trial eq 0) & (decisions[comparator] > half)
-        let pn_level = 0
+      if (trial[comparator] eq 0) & (decision > half)
+        let adverse[comparator] = 0
       end
-      let trial = trial + 1
-      if high - low < resolution
-        let searching = 0
-        if (widened eq 0) & (low_tried eq 0)
-          let low = high - 2 * span
-          let widened = 1
-          let searching = 1
+      let trial[comparator] = trial[comparator] + 1
+      if high[comparator] - low[comparator] < resolution
+        let finished = 1
+        if (widened[comparator] eq 0) & (low_tried[comparator] eq 0)
+          let low[comparator] = high[comparator] - 2 * span
+          let widened[comparator] = 1
+          let finished = 0
         end
-        if (widened eq 0) & (high_tried eq 0)
-          let high = low + 2 * span
-          let widened = 1
-          let searching = 1
+        if (widened[comparator] eq 0) & (high_tried[comparator] eq 0)
+          let high[comparator] = low[comparator] + 2 * span
+          let widened[comparator] = 1
+          let finished = 0
         end
-        if searching eq 0
-          let adverse[comparator] = pn_level
-          let edge[comparator] = low - margin
-          if pn_level eq 0
-            let edge[comparator] = high + margin
+        if finished eq 1
+          let edge[comparator] = low[comparator] - margin
+          if adverse[comparator] eq 0
+            let edge[comparator] = high[comparator] + margin
           end
-          let error_mv = 1000 * ((low + high) / 2 - nominal[comparator])
-          if (low_tried eq 0) | (high_tried eq 0)
+          let error_mv = 1000 * ((low[comparator] + high[comparator]) / 2 - nominal[comparator])
+          if (low_tried[comparator] eq 0) | (high_tried[comparator] eq 0)
             echo "threshold search for comparator $&comparator ended at a bound"
             let error_mv = 999
           end
           let error_found[comparator] = error_mv
           echo "$&comparator $&error_mv" >> thresholds.txt
-          let advance = 1
-          if (pn_level eq 0) & (high > nominal[comparator] - 0.0001)
-            let step = 1
-            let advance = 0
+          let phase[comparator] = 2
+          if (adverse[comparator] eq 0) & (high[comparator] > nominal[comparator] - 0.0001)
+            let phase[comparator] = 1
           end
         end
       end
     end
-
-    * NEXT COMPARATOR OR WIDE PN
-    if advance eq 1
-      let step = 0
-      let comparator = comparator + 1
-      if comparator < 4
-        let low = nominal[comparator] - span
-        let high = nominal[comparator] + span
-        let low_tried = 0
-        let high_tried = 0
-        let widened = 0
-        let trial = 0
-        let pn_level = vdd
-      else
-        let worst = 0
-        let k = 1
-        while k < 4
-          if abs(error_found[k]) > abs(error_found[worst])
-            let worst = k
-          end
-          let k = k + 1
-        end
-        let comparator = worst
-        let step = 2
-      end
-    end
-  end
-
-  * HOLD THE LAST RESIDUE
-  if stopped eq 0
-    let stop_time = (cycle + 1) * 100n + 2n
-    stop when time = $&stop_time
-    resume
-    let wave = time
-    if wave[length(wave) - 1] < stop_time - 1p
-      let stopped = 1
-    end
-  end
-  if stopped eq 0
-    let finished = 1
-  else
-    echo "attempt $&attempt with a largest step of $&largest_step stopped before $&stop_time"
-    let largest_step = 0.8 * largest_step
-    let attempt = attempt + 1
+    let k = k + 1
   end
 end
-if finished eq 0
-  echo "comparator error_mv" > thresholds.txt
-end
+let stop_time = (cycle + 1) * 100n + 2n
+stop when time = $&stop_time
+resume
 
 * RESIDUES
 let input_difference = v(vinp) - v(vinn)

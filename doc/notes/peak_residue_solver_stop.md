@@ -1,15 +1,21 @@
 # peak_residue stopped by the solver in mismatch samples
 
-**What failed.** peak_residue converts about 20 times in one transient, pausing 6 ns after each sampling instant to read the decisions and set the next input. In the sign-off run of commit 2ca8a37 at reltol 3e-4, samples 12, 17 and 19 of 20 stopped with 'Timestep too small ... trouble with node "vdd_stage"'. At reltol 1e-3 the same happened to about one sample in four. The stops fell in two places:
-- on the first step after a pause, where the bench had just changed its sources (sample 17 at 1.48 us and sample 19 at 1.38 us, both at the first trial of the +3Vref/4 comparator, where the input moves by 0.25 V and PN from 0 to vdd);
-- about 3.1 to 3.3 ns after a falling clk edge, at the phi2 edge, as in the note on the timestep of stage_ramp.
+**What failed.** peak_residue converted about 20 times in one transient and paused 6 ns after each sampling instant to read the decision and set the next input. In the sign-off run of commit 2ca8a37 at reltol 3e-4, samples 12, 17 and 19 of 20 stopped with 'Timestep too small ... trouble with node "vdd_stage"'. At reltol 1e-3 about one sample in four stopped. The stops fell in two places:
+- on the first step after a pause at which the bench had changed its sources (sample 17 at 1.48 us and sample 19 at 1.38 us, both at the first trial of the +3Vref/4 comparator, where the input moves by 0.25 V and PN from 0 to vdd);
+- 3.1 to 3.3 ns after a falling clk edge, at the phi2 edge, where a trial had left a comparator within 1 mV of its threshold (in stage_ramp, far from the thresholds, the supply gate capacitor had removed this stop).
 
-Each stop is deterministic for one deck and one sample, but almost any change of step, stimulus or options moves it to another cycle or removes it.
+Each stop is deterministic for one netlist and one sample, but almost any change of step, stimulus or options moves it to another cycle or removes it, and a fresh clone's extraction moved it too.
 
-**What we tried** (single-thread copies of the sign-off run folders, reltol 1e-3):
+**What we tried** (single-thread copies of the sign-off run folders at reltol 1e-3, then 20-sample runs of `signoff sim signoff/stage.toml peak_residue --corner typ --samples 20 -j 8`):
 - The stop after a pause stayed at 1.48 us in sample 17 with the pause at 56 or 80 ns into the cycle, with KLU in place of Sparse, and with cshunt of 10 or 100 aF.
-- With the input, PN and width moved by 1 ns ramps that start 2 ns after the pause (PWL sources rewritten by `alter`) in place of stepped DC sources, samples 17 and 19 got past those pauses. In a 20-sample run (`signoff sim signoff/stage.toml peak_residue --corner typ --samples 20 -j 8`) three other samples still stopped at a pause and one at a phi2 edge. Rewriting the sources with unchanged values did not stop sample 2, and starting the ramps 10 ns after the pause moved its stop away, so no single setting is the cause.
-- At the phi2 edge (a fast copy that stops at 53.3 ns): 100 Newton iterations a step (itl4=100), backward Euler (maxord=1), trapezoidal integration, trtol=2, abstol=1e-9, vntol=1e-5, gmin=1e-11, plain resistors in place of every rppd, the stage's supply resistor at 1 ohm and the supply gate capacitor removed all stopped, at the same point or in a later cycle.
-- The step after the last accepted point fails with 100 iterations, and every step cut by 8 down to 6e-22 s fails again. Reading ngspice's transient loop and its OSDI load routine shows why a failure does not recover: after a rejected step the Newton iteration starts again from the failed iterate, and the PSP devices take their voltages from it, where built-in devices predict from the accepted history. We did not prove that this is the whole cause.
+- Moving the input, PN and width by 1 ns ramps 2 ns after the pause (PWL sources rewritten by `alter`) in place of stepped DC sources let samples 17 and 19 past those pauses. The 20-sample run still lost three samples at a pause and one at a phi2 edge. Rewriting the sources with unchanged values did not stop sample 2, and starting its ramps 10 ns after the pause moved the stop away, so no single setting is the cause.
+- At the phi2 edge (a fast copy that stops at 53.3 ns): 100 Newton iterations a step (itl4=100), backward Euler (maxord=1), trapezoidal integration, trtol=2, abstol=1e-9, vntol=1e-5, gmin=1e-11, plain resistors in place of every rppd, the stage's supply resistor at 1 ohm and the supply gate capacitor removed all stopped, at the same point or in a later cycle. A largest step of 0.5 ns, or breakpoints every 0.2 ns over the edge, passed it.
+- After the first failed step, every step cut by 8 down to 6e-22 s fails again, even with 100 iterations. Reading ngspice's transient loop and its OSDI load routine shows why a failure does not recover: after a rejected step the Newton iteration starts again from the failed iterate, and the PSP devices take their voltages from it, where built-in devices predict from the accepted history. We did not prove that this is the whole cause.
+- Restarting a stopped search inside the deck with a shorter largest step finished every sample in one sign-off run, but signoff voids a run whose log holds an ngspice error, so five samples gave no value. That was dropped.
 
-**Fix.** The bench keeps its ramps after each pause and its largest step of 0.5 ns, and a search that stops starts again from the operating point with a largest step 0.8 times the last, five attempts at most. The deck checks after each resume that the transient reached the pause. A sample whose five attempts all stop writes no conversions, and its figures fail. The threshold record and the conversions come from the attempt that finished. At reltol 1e-3 a sample costs about 3.5 min of CPU alone, against 8 to 11 min at 3e-4, and a stopped attempt adds up to one more.
+**Fix.** The search runs the four comparators in rounds, one trial each, so the transient pauses once a round (about 6 pauses a sample in place of 20). Every change is a 1 ns ramp 8 ns after the previous sampling instant, written for the whole round at its pause. The bench clock has flat corners every 0.2 ns from 2.4 to 5.2 ns after its falling edge, so ngspice keeps the step short over the phi2 edge. The largest step is 0.5 ns and reltol 1e-3. The conversions are the same as before, but a trial now follows another comparator's trial, so its previous input is far away.
+
+- Rounds with a pause every round: 19 of 20 samples, sample 13 stopped at a phi2 edge (1.053 us).
+- Rounds with the clock's corners: see the sign-off run in the README.
+
+A sample costs about 3.5 min of CPU alone and 5 to 6 min with eight runs on the eight cores, against 8 to 11 min at 3e-4.
