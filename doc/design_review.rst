@@ -141,10 +141,12 @@ shown on that netlist, with the run that covers it now.
        generator of NAND, NOR and RC sections), the operating point starts from the latches' and
        clocks' track-phase state, and the largest step is 1 ns. A gate capacitor decouples the stage's
        supply, so stage_ramp converges at reltol 1e-3 at every corner, with half the time points
-       (peak_residue, whose trials sit within 1 mV of a threshold, runs at 3e-4, where three of its
-       twenty samples still stop and stand in ``signoff/pending``). The drawn core is simulated with its fingers merged back into one device each.
+       The drawn core is simulated with its fingers merged back into one device each.
        peak_residue converts in its bisection trials, searches +-8 mV before it widens, and adds one
-       wide-PN conversion at the worst threshold: about 20 cycles a sample in place of 31.
+       wide-PN conversion at the worst threshold: about 20 cycles a sample in place of 31. It runs
+       the four searches in rounds with one pause a round, and its clock's flat corners keep the step
+       short over the phi2 edge and after each pause, so it too converges at reltol 1e-3 (the note on
+       its solver stops).
      - The CPU table in the README, from the whole ``.ci/run`` in a fresh clone.
    * - 19
      - ota_loop printed pm_deg = 103.5 from an operating point with the outputs 0.57 V below vcm

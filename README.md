@@ -22,7 +22,7 @@ Vref is 0.5 V (1 Vpp differential), VCM 0.6 V, the supply 1.08 to 1.32 V and the
 
 ## Results
 
-The rows below are the specification's, with the worst case over the corners or mismatch samples. They come from one whole `.ci/run` in a fresh clone of commit 2ca8a37 (31 min 13 s on 8 cores, 221 CPU-minutes). That run ended SIGNOFF FAIL because three of the twenty peak_residue samples stopped in ngspice; the row now stands in `signoff/pending` with that reason, and the sources since differ from that commit only in comments, a layout script that draws the same geometry, the post scripts' common-mode limit (150 mV in place of 50 mV, which no run of it reached), tests and documents. The MDAC core is drawn: residue_error and phase_margin run on the netlist that Magic extracts from its layout, with the rest of the stage on its schematic (signoff prints such mixed runs as "on the schematic"). Every other transistor figure is schematic. The model rows wait for the model.
+The rows below are the specification's, with the worst case over the corners or mismatch samples. They come from one whole `.ci/run` in a fresh clone of commit b28d46e (27 min 8 s on 8 cores, 199 CPU-minutes of user time). That run ended SIGNOFF PASS for `signoff/mdac_core.toml` and SIGNOFF OPEN for `signoff/stage.toml`, whose open rows are the bootstrap_stress rows and the parts that are not built yet; the sources since differ from that commit only in documents. The MDAC core is drawn: residue_error and phase_margin run on the netlist that Magic extracts from its layout, with the rest of the stage on its schematic (signoff prints such mixed runs as "on the schematic"). Every other transistor figure is schematic. The model rows wait for the model.
 
 | row | limit | worst figure | where | source | bench |
 |---|---|---|---|---|---|
@@ -30,8 +30,8 @@ The rows below are the specification's, with the worst case over the corners or 
 | function: the same at every corner | 2 LSB | 0.49 LSB | slow_cold | extracted core, rest schematic | stage_ramp, four corners |
 | residue_error: against the ideal shifted transfer after a fitted gain | 0.5 mV | 0.161 mV | slow_cold | extracted core, rest schematic | stage_ramp, four corners |
 | power at 10 MS/s, bench clock and reference excluded | 2.5 mW | 0.559 mW | typ | extracted core, rest schematic | stage_ramp |
-| peak_residue with Vref/8 PN | 0.8 Vref | 0.686 Vref over 17 of 20 samples, pending | typ, sample 2 | extracted core, rest schematic | peak_residue, 20 samples |
-| pn_wide_peak with 3Vref/16 PN (stretch) | 1.0 Vref | 0.744 Vref, 17 of 20 samples | typ, sample 2 | extracted core, rest schematic | peak_residue, 20 samples |
+| peak_residue with Vref/8 PN | 0.8 Vref | 0.686 Vref | typ, sample 2 of 20 | extracted core, rest schematic | peak_residue, 20 samples |
+| pn_wide_peak with 3Vref/16 PN (stretch) | 1.0 Vref | 0.744 Vref | typ, sample 2 of 20 | extracted core, rest schematic | peak_residue, 20 samples |
 | threshold sigma, -3Vref/4, -Vref/4, +Vref/4, +3Vref/4 | 10 mV | 4.54, 4.64, 4.45, 4.72 mV | typ, 30 samples | schematic | comparator_threshold |
 | phase_margin, amplify-phase loop with next-stage load | 60 deg | 73.7 deg | slow_cold | extracted core, bias and switches schematic | ota_loop, four corners |
 | phase_margin of the drawn core alone, with the bench's bias | 60 deg | 72.8 deg | slow_hot | extracted core | ota_loop of signoff/mdac_core.toml, four corners |
@@ -85,19 +85,19 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Magic, Netgen
 
 ## CPU time
 
-A whole-stage conversion first cost about 31 s of CPU, and the sign-off run took 57 minutes on 8 cores and about 390 CPU-minutes. We cut the logic from 510 to 338 transistors, started the operating point from the latches' and clocks' track-phase state, lifted the largest time step to 1 ns, decoupled the stage's supply so that stage_ramp converges at reltol 1e-3, merged the extracted core's fingers back into one device each, and made peak_residue convert in its bisection trials (about 20 cycles a sample in place of 31). stage_ramp now converts 19 times in 4.0 to 4.5 min of CPU at a corner when run alone beside other work, about 12 to 13 s a conversion with the operating point (the note on the CPU time of a whole-stage conversion). Samples and corners are as locked.
+A whole-stage conversion first cost about 31 s of CPU, and the sign-off run took 57 minutes on 8 cores and about 390 CPU-minutes. We cut the logic from 510 to 338 transistors, started the operating point from the latches' and clocks' track-phase state, lifted the largest time step to 1 ns, decoupled the stage's supply so that stage_ramp converges at reltol 1e-3, merged the extracted core's fingers back into one device each, and made peak_residue convert in its bisection trials (about 20 cycles a sample in place of 31) at reltol 1e-3, with the four searches in rounds and one pause a round (the note on the solver stops of peak_residue). stage_ramp now converts 19 times in 4.0 to 4.5 min of CPU at a corner when run alone beside other work, about 12 to 13 s a conversion with the operating point (the note on the CPU time of a whole-stage conversion). Samples and corners are as locked.
 
-| bench | runs in CI | CPU a run | CPU in the run of 2ca8a37 | before the cut |
+| bench | runs in CI | CPU a run | CPU in the run of b28d46e | before the cut |
 |---|---|---|---|---|
-| stage_ramp | 4 corners | 5.1 to 5.8 min | 22 min | 38 min |
-| peak_residue | 20 samples at typ | 8 to 11 min at reltol 3e-4 | 155 min (17 samples whole) | about 330 min |
-| comparator_threshold | 30 samples at typ | 1.0 to 2.0 min | 41 min | 21 min |
+| stage_ramp | 4 corners | 4.6 to 5.0 min | 19 min | 38 min |
+| peak_residue | 20 samples at typ | 5.5 to 8.7 min | 124 min | about 330 min |
+| comparator_threshold | 30 samples at typ | 1.1 to 2.1 min | 43 min | 21 min |
 | ota_loop | 4 corners | 0.3 to 0.4 min | 1.4 min | 1 min |
-| bias_startup | 4 corners, and 4 more for each of two faults | 0.6 to 0.8 min | 10 min | 6 min |
-| bootstrap_stress | 4 corners and the 1.32 V row | 1.8 to 2.0 min | 9 min | 5 min |
+| bias_startup | 4 corners, and 4 more for each of two faults | 0.6 to 0.9 min | 8.5 min | 6 min |
+| bootstrap_stress | 4 corners and the 1.32 V row | 1.7 to 2.0 min | 9.4 min | 5 min |
 | signoff/mdac_core.toml | DRC, LVS, 4 corners, one fault | | about 1 min | |
 
-The CPU of each run is its wall time in that run, with eight runs sharing the eight cores, so it reads higher than the same run alone (comparator_threshold took 34 to 43 s a sample in the run before the cut, on the same bench with a wider first bracket). The whole `.ci/run` took 31 min 13 s on 8 cores and 221 CPU-minutes (user time of the run), over the 30 minutes and about the 200 CPU-minutes that CI aims at, and on a 2-core machine it would take close to CI's 120 minutes. peak_residue is most of it. In that run three of its samples (12, 17 and 19) stopped with 'timestep too small' at reltol 3e-4, where a comparator within 1 mV of its threshold decides late and meets the phi2 edge. A second whole run at 1e-4 lost sample 10 to its operating point instead and was stopped before its end. The row stands in `signoff/pending` until the cause of that stop is found; then peak_residue can run at 1e-3 as stage_ramp does, at about half its CPU.
+The CPU of each run is its wall time in that run, with eight runs sharing the eight cores, so it reads higher than the same run alone (a peak_residue sample takes about 3.5 min alone, and comparator_threshold took 34 to 43 s a sample in the run before the cut, on the same bench with a wider first bracket). The whole `.ci/run` took 27 min 8 s on 8 cores and 199 CPU-minutes of user time (200 with system time), against the 30 minutes and about 200 CPU-minutes that CI aims at. On a 2-core machine, where fewer runs share the memory, we expect about 100 minutes, inside CI's 120; that was not run. peak_residue is most of it.
 
 ## Design
 

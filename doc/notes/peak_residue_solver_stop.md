@@ -13,9 +13,16 @@ Each stop is deterministic for one netlist and one sample, but almost any change
 - After the first failed step, every step cut by 8 down to 6e-22 s fails again, even with 100 iterations. Reading ngspice's transient loop and its OSDI load routine shows why a failure does not recover: after a rejected step the Newton iteration starts again from the failed iterate, and the PSP devices take their voltages from it, where built-in devices predict from the accepted history. We did not prove that this is the whole cause.
 - Restarting a stopped search inside the deck with a shorter largest step finished every sample in one sign-off run, but signoff voids a run whose log holds an ngspice error, so five samples gave no value. That was dropped.
 
-**Fix.** The search runs the four comparators in rounds, one trial each, so the transient pauses once a round (about 6 pauses a sample in place of 20). Every change is a 1 ns ramp 8 ns after the previous sampling instant, written for the whole round at its pause. The bench clock has flat corners every 0.2 ns from 2.4 to 5.2 ns after its falling edge, so ngspice keeps the step short over the phi2 edge. The largest step is 0.5 ns and reltol 1e-3. The conversions are the same as before, but a trial now follows another comparator's trial, so its previous input is far away.
+**Fix.** The search runs the four comparators in rounds, one trial each, so the transient pauses once a round (about 6 pauses a sample in place of 20). Every change is a 1 ns ramp 8 ns after the previous sampling instant, written for the whole round at its pause. The bench clock is a PWL source with flat corners every 0.2 ns from 2.4 to 7 ns after its falling edge. ngspice takes each corner as a breakpoint, so the step stays short over the phi2 edge and on the first steps after the pause at 6 ns. The largest step is 0.5 ns and reltol 1e-3. The conversions are the same as before, but a trial now follows another comparator's trial, so its previous input is far away.
 
-- Rounds with a pause every round: 19 of 20 samples, sample 13 stopped at a phi2 edge (1.053 us).
-- Rounds with the clock's corners: see the sign-off run in the README.
+| deck | samples that stopped, of 20 |
+|---|---|
+| a pause every cycle, sources stepped, reltol 3e-4 (sign-off run of 2ca8a37) | 3 |
+| a pause every cycle, ramps, reltol 1e-3 | 4 |
+| rounds, ramps, reltol 1e-3 | 1 (sample 13, phi2 edge) |
+| rounds, ramps, clock corners to 5.2 ns | 1 (sample 18, first step after a pause) |
+| rounds, ramps, clock corners to 7 ns (adopted) | 0 |
 
-A sample costs about 3.5 min of CPU alone and 5 to 6 min with eight runs on the eight cores, against 8 to 11 min at 3e-4.
+The 20-sample runs are `signoff sim signoff/stage.toml peak_residue --corner typ --samples 20 -j 8`, on the extracted core. With the adopted deck a sample costs 5 to 6 min of CPU with eight runs on the eight cores (112 CPU-minutes for the 20), against 8 to 11 min at 3e-4. The peak is 0.686 Vref (sample 2) as at 3e-4, and 0.744 Vref with wide PN.
+
+The cause is still not known, and the stop may come back in another sample or netlist. The breakpoints change only where ngspice places its time points, and no figure moved by more than 0.00001 Vref between the last two decks.

@@ -57,7 +57,7 @@ These two ran at different times on a loaded machine. The whole runs above, 50.7
 The drawn core brought the stage's transistor count back up: Magic extracts every finger as its own device, 205 in place of the schematic's 56, and each is loaded at every iteration. Three more changes followed.
 
 - make extract merges the fingers of each transistor in Magic's netlist back into one device with ng (layout/merge_fingers.py), and both configurations simulate that netlist (`extracted`). Over 8 conversions of stage_ramp at typ, run side by side, it took 421 s of CPU against 489 s with the fingers apart, with the same residues within 0.02 mV.
-- A gate capacitor decouples the stage's supply, and stage_ramp runs at reltol 1e-3 and peak_residue at 3e-4, see the note on the timestep at reltol 1e-3. stage_ramp at a corner now takes 4.0 to 4.5 min of CPU for 19 conversions, about 12 to 13 s a conversion with the operating point, on the machine shared with other runs.
-- peak_residue converts in its bisection trials with the adverse PN sign, searches +-8 mV before it widens once to 16 mV further out, and converts once with wide PN at the comparator whose threshold moved furthest: 19 to 23 cycles a sample with two warm-up cycles, against 31. A sample costs 8 to 11 min of CPU at 3e-4 in the whole sign-off run, with eight runs sharing the cores.
+- A gate capacitor decouples the stage's supply, and stage_ramp runs at reltol 1e-3, see the note on the timestep at reltol 1e-3. stage_ramp at a corner now takes 4.0 to 4.5 min of CPU for 19 conversions, about 12 to 13 s a conversion with the operating point, on the machine shared with other runs.
+- peak_residue converts in its bisection trials with the adverse PN sign, searches +-8 mV before it widens once to 16 mV further out, and converts once with wide PN at the comparator whose threshold moved furthest: 19 to 23 cycles a sample with two warm-up cycles, against 31. A sample cost 8 to 11 min of CPU at 3e-4 in the whole sign-off run, with eight runs sharing the cores. It now runs at 1e-3 in rounds of one trial a comparator, 5 to 6 min a sample (the note on the solver stops of peak_residue).
 
 The whole sign-off run's figures are in the README's CPU table.
