@@ -202,7 +202,7 @@ while searching
     end
 
     * BISECTION
-    if (phase[comparator] eq 0) & (round_wide[k] < half)
+    if phase[comparator] eq 0
       let level = round_level[k]
       if decision > half
         let high[comparator] = level

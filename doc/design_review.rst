@@ -140,7 +140,7 @@ shown on that netlist, with the run that covers it now.
      - The logic went from 510 to 338 transistors (latches and NAND gates in the decoder, a clock
        generator of NAND, NOR and RC sections), the operating point starts from the latches' and
        clocks' track-phase state, and the largest step is 1 ns. A gate capacitor decouples the stage's
-       supply, so stage_ramp converges at reltol 1e-3 at every corner, with half the time points
+       supply, so stage_ramp converges at reltol 1e-3 at every corner, with half the time points.
        The drawn core is simulated with its fingers merged back into one device each.
        peak_residue converts in its bisection trials, searches +-8 mV before it widens, and adds one
        wide-PN conversion at the worst threshold: about 20 cycles a sample in place of 31. It runs
