@@ -13,3 +13,8 @@
 - The search first halves +-16 mV around the nominal threshold and widens to +-64 mV only when the first search ends at a bound, so most comparators take 5 trials.
 
 One sample now takes 34 s of CPU run alone, and the 30-sample run with two jobs took 21.5 CPU minutes (43 s a sample). Each sample is 20 trials of about 1.7 s, each about 210 time points on about 260 PSP devices. That is still over the 20 s target. The next saving would come from fewer devices a comparator, not from the deck.
+
+**Second fix.** The 30-sample run still took 43 CPU-minutes in the whole sign-off run, with eight runs sharing the cores, which left no room for the model and the calibration benches. Every trial simulated all four comparators to decide one of them.
+- Each comparator now has its own input pair, with the same 100 ohm source impedance and 1 pF load as before, so one trial takes a bisection step for all four. A sample takes about 6 trials instead of about 20.
+- The trial runs to its fixed end at 58.4 ns. The `stop when` on one comparator's ready no longer fits four searches.
+- The three added input networks follow the comparators in the deck. Each mismatch sample then draws the same values for the same devices as the old deck, and the first four samples gave the same thresholds to the bit.
