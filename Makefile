@@ -1,7 +1,8 @@
 CORNER ?= typ
 JOBS ?= 8
 
-.PHONY: stage test tables stimulus signoff sim layout layout-plot extract couplings
+.PHONY: stage test tables stimulus signoff sim layout layout-plot extract couplings \
+	model-binary gcal gcal-seeds cal-bench cal-reset
 
 # MAIN JOB
 stage: extract
@@ -37,6 +38,23 @@ layout-plot: layout
 # Each summing-node coupling of the extracted core against its mirror.
 couplings: extract
 	python3 layout/couplings.py
+
+# MODEL AND CALIBRATION LOGIC
+# The model binary is built once under a lock, so parallel benches can share it.
+model-binary:
+	model/build.sh
+
+gcal:
+	model/gcal.sh 1
+
+gcal-seeds:
+	model/gcal.sh 30
+
+cal-bench:
+	tb/cal_bench.sh
+
+cal-reset:
+	tb/cal_reset.sh
 
 # SIGN-OFF
 signoff: extract

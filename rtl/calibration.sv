@@ -4,7 +4,8 @@ module calibration #(
     parameter logic [30:0] LFSR_SEED = 31'h2AC3_5F19,
     parameter int MEAN_SHIFT = 8,              // region mean time constant, 2^8 conversions
     parameter int SPREAD_SHIFT = 8,            // region spread time constant
-    parameter int STEP_START = 11,             // reset and restart weight of the held gain, 2^11
+    parameter int STEP_START = 11,             // weight of the reset gain, 2^11
+    parameter int STEP_RESTART = 20,           // weight of the held gain at a change of PN width
     parameter int STEP_BITS = 27,              // the step stops falling at 2^-26
     parameter int WEIGHT_REFERENCE = 18,       // a spread of 512 LSB gets weight 1
     parameter int WEIGHT_SHIFT_MAX = 4,
@@ -234,7 +235,7 @@ module calibration #(
             last_wide <= 1'b0;
         end else begin
             last_wide <= current.wide;
-            if (restart) step_count <= STEP_BITS'(1) << STEP_START;
+            if (restart) step_count <= STEP_BITS'(1) << STEP_RESTART;
             else if (update) begin
                 if (step_next < step_count) step_count <= '1;
                 else step_count <= step_next;
