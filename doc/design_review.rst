@@ -61,19 +61,22 @@ or the drawn core); they stay in ``signoff/pending`` until that part lands.
      - serious
      - PN weight 0, 256 or 384 from the delayed mode bits; g_cal holds while pn_en = 0, saturates, and
        restarts when pn_wide changes. The model separates Cpn and Cpn_on.
-     - *waiting*: cal_bench cases that toggle pn_en and pn_wide.
+     - cal_bench: PN off and on (g_cal holds to the bit, Dout across both changes), pn_wide on and off
+       (step restarted, Dout across the changes) and a 1% gain step with a change of width.
    * - 8
      - Skipping updates while R is clipped depends on P, so overload biases g_cal by 0.63%.
      - serious in use
      - Skip both signs whenever either could clip.
-     - *waiting*: cal_bench overload case.
+     - cal_bench: g_cal holds to the bit at +-1.47 Vref, where one PN sign clips, and moves less than
+       0.15% over 2^18 conversions of a 1.6 Vref tone.
    * - 9
      - g_cal after 2^23 conversions has 0.078% one-sigma error with ideal averaging, more with a stepped
        LMS; a truncated 30-bit update moves it by 0.39%.
      - moderate
      - 1/n step, per-region mean subtraction and inverse-variance weights, 36 fractional bits or
        rounding.
-     - *waiting*: gcal row and a 30-seed make target.
+     - ``make gcal-seeds``: 30 seeds of 2^23 conversions at nominal parameters, sigma 0.042%, worst
+       0.103%. The gcal row at the corners is *waiting* for the model bench.
    * - 10
      - Cpn/Cf mismatch and the D and S steps limit SFDR to 67.7 to 85 dB over ten draws.
      - moderate (stretch)
@@ -110,7 +113,7 @@ or the drawn core); they stay in ``signoff/pending`` until that part lands.
      - Dout wraps to the opposite sign at +Vref and beyond.
      - moderate
      - Dout saturates at -2048 and +2047 with an overrange flag.
-     - *waiting*: cal_bench cases at +-Vref and +-1.3 Vref.
+     - cal_bench cases at +-Vref and +-1.3 Vref held and a ramp over +-1.4 Vref.
    * - 17
      - The bootstrapped gate reaches about 2.1 V at fast_cold and nothing checks device voltages.
      - moderate

@@ -8,7 +8,7 @@ module calibration #(
     parameter int STEP_RESTART = 20,           // weight of the held gain at a change of PN width
     parameter int STEP_BITS = 27,              // the step stops falling at 2^-26
     parameter int WEIGHT_REFERENCE = 18,       // a spread of 512 LSB gets weight 1
-    parameter int WEIGHT_SHIFT_MAX = 4,
+    parameter int WEIGHT_SHIFT_MAX = 4,        // weights up to 16
     parameter logic [23:0] GAIN_MIN = 24'h60_0000,   // 0.75
     parameter logic [23:0] GAIN_MAX = 24'hA0_0000,   // 1.25
     parameter int CLIP_MARGIN = 16             // LSB kept below the backend rail
@@ -161,7 +161,7 @@ module calibration #(
 
     assign mean = WORD'(mean_sum[region] >>> MEAN_SHIFT);
     assign error = (WORD+1)'(residue) - (WORD+1)'(mean);
-    assign error_magnitude = error[WORD-1] ? 14'((-error) >>> FRACTION) : 14'(error >>> FRACTION);
+    assign error_magnitude = error[WORD] ? 14'((-error) >>> FRACTION) : 14'(error >>> FRACTION);
     assign spread = 14'(spread_sum[region] >> SPREAD_SHIFT);
 
     always_ff @(posedge clk or negedge reset_n)

@@ -80,6 +80,9 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Magic, Netgen
 | `make layout`, `make extract`, `make layout-plot` | the core's GDS in build/gds, Magic's netlist with merged fingers in build/extracted, the layout picture |
 | `make couplings` | each summing-node coupling of the extracted core against its mirror |
 | `make tables`, `make stimulus` | regenerate the sizing tables and the stage_ramp stimulus |
+| `make model-binary` | the real-number model with the calibration logic, built once into build/model/record (Verilator) |
+| `make cal-bench`, `make cal-reset` | the calibration's self-checking bench around the model (`failures = N`) and its Icarus reset test (`unknown_outputs = N`) |
+| `make gcal`, `make gcal-seeds` | g_cal against the model's true gain after 2^23 conversions of a -0.5 dBFS tone with the gain 1% low, at nominal parameters, for seed 1 or for 30 seeds |
 
 `.ci/run` installs what it needs, runs `make test`, builds and extracts the core, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
 
@@ -119,4 +122,4 @@ The MDAC core is drawn by `layout/mdac_core.py` with gdstk from the kit's PCells
 
 The benches are plain ngspice decks in `benches/`. The measurement code in `measure/` turns their records into the residue error, the code error through an ideal backend and the peak residue; `tests/` holds its tests. Design failures and their fixes are kept in `doc/notes/`, and `doc/design_review.rst` lists the review findings and what covers each. `doc/crossings.md` has each block's shortest bench at the crossings of the corners that the specification's ranges allow. The two crossings of passives against transistors need corners of their own, in `crossings/stage_crossings.toml`, which stays outside `signoff/` so that CI does not run it.
 
-The calibration logic and the real-number model are not built yet; `signoff/pending` lists them with every row that is not met.
+The calibration logic is synthesisable SystemVerilog in `rtl/`, and its benches are in `tb/` (the note on the calibration logic). The real-number model of the stage, its ideal 12-bit backend and the record top that carries the long records are in `model/` (the note on the stage model). The model's parameters from the block simulations, its bench and the flow of the logic are not built yet; `signoff/pending` lists them with every row that is not met.
