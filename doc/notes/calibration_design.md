@@ -41,7 +41,7 @@ The update is g_cal <- g_cal - mu_n k_r P e / w. We made the parts of it cheap i
 - The factor 0.75 makes 0.75/w equal to 3/1024 or 2/1024, so the division by w is exact and the update is a shift of 3e or 2e.
 - g_cal is held in 1.40 fixed point. Every update is a left shift of an integer, so nothing is truncated. The counter saturates at 2^27, where the step stops falling.
 
-After reset g_cal is 1.0 and the counter 2^11, which weighs the reset value like 2^11 conversions of a full-scale tone. It reaches the 3% gain step of the bench within about 2^16 conversions.
+After reset g_cal is 1.0 and the counter 2^11, which weighs the reset value like a few hundred conversions of a full-scale tone.
 
 ## Modes and guards
 

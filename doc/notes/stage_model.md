@@ -65,6 +65,6 @@ In points mode each line is one conversion with that input and PN bit, PN enable
 
 | run | CPU |
 |---|---|
-| build of build/model/record | 20 s (two parallel builds: 16 s user, 11.6 s wall) |
+| build of build/model/record | 16 s, with two parallel callers building once in 11.6 s of wall time |
 | 2^20 conversions | 1.1 s |
 | 2^23 conversions | 9.9 s, about 1.2 us a conversion |
