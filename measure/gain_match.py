@@ -1,6 +1,4 @@
-"""Stage gain of the model against the transistors on the same conversions, and g_cal against the true gain."""
-
-import math
+"""Stage gain of the model against the transistors on the same conversions."""
 
 import numpy as np
 
@@ -39,9 +37,3 @@ def gain_match_pct(transistor, model, transistor_vref, model_vref):
     modelled = stage_gain(model["vin"], model["thermometer"], model["pn"], model["residue"], model_vref)
     return 100 * abs(modelled / measured - 1), measured, modelled
 
-
-def gcal_error_pct(gcal, true_gain):
-    """100 |g_cal G - 1|: g_cal must undo the stage gain G, both relative to the ideal gain of 2."""
-    if not (math.isfinite(gcal) and math.isfinite(true_gain)) or gcal <= 0 or true_gain <= 0:
-        raise MeasurementError(f"g_cal {gcal} and the true gain {true_gain} must be positive numbers")
-    return 100 * abs(gcal * true_gain - 1)

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.gain_match import gain_match_pct, gcal_error_pct, stage_gain
+from measure.gain_match import gain_match_pct, stage_gain
 from measure.transfer import MeasurementError
 
 VREF = 0.5
@@ -48,13 +48,6 @@ def test_each_run_against_its_own_reference():
     assert match == pytest.approx(0.0, abs=1e-9)
 
 
-def test_gcal_error():
-    assert gcal_error_pct(1 / 0.99, 0.99) == pytest.approx(0.0, abs=1e-12)
-    assert gcal_error_pct(1.012, 0.99) == pytest.approx(0.188, abs=1e-9)
-    # g_cal that applies the gain again instead of undoing it
-    assert gcal_error_pct(0.99, 0.99) == pytest.approx(1.99, abs=1e-9)
-
-
 # REFUSED INPUT
 def test_different_decisions_are_refused():
     model = run(1.0)
@@ -82,9 +75,3 @@ def test_missing_column_and_short_runs_are_refused():
     short = {name: value[:1] for name, value in run(1.0).items()}
     with pytest.raises(MeasurementError):
         gain_match_pct(short, short, VREF, VREF)
-
-
-def test_bad_gcal_is_refused():
-    for gcal, gain in ((float("nan"), 1.0), (1.0, 0.0), (-1.0, 1.0)):
-        with pytest.raises(MeasurementError):
-            gcal_error_pct(gcal, gain)
