@@ -41,10 +41,10 @@ module record;
     // RECORD MODE
     // A coherent tone, the calibration running from reset, and the last M output words kept.
     task automatic run_record(longint conversions);
-        int bin, length, fd, phase, slot;
+        int bin, length, fd, phase, slot, trace;
         longint conversion, seed;
         real amplitude_dbfs, amplitude, vref;
-        string out_path, summary_path;
+        string out_path, summary_path, trace_path;
         int words [];
 
         if (!$value$plusargs("bin=%d", bin)) $fatal(1, "record: +bin=K is missing");
@@ -54,6 +54,12 @@ module record;
         if (!$value$plusargs("summary=%s", summary_path)) $fatal(1, "record: +summary=FILE is missing");
         if (length < 2 || longint'(length) > conversions) $fatal(1, "record: +record must lie between 2 and +conversions");
         if (bin < 1 || 2 * bin >= length) $fatal(1, "record: +bin must lie between 1 and M/2");
+
+        trace = 0;
+        if ($value$plusargs("trace=%s", trace_path)) begin
+            trace = $fopen(trace_path, "w");
+            if (trace == 0) $fatal(1, "record: cannot write %s", trace_path);
+        end
 
         vref = model_parameters::get("vref");
         amplitude = vref * 10.0 ** (amplitude_dbfs / 20.0);
@@ -78,12 +84,16 @@ module record;
             end
             @(negedge clk);
             conversion = n - longint'(LATENCY) - 1;
+            // g_cal at each power of two, then every 2^12 conversions
+            if (trace != 0 && conversion > 0 && ((conversion & (conversion - 1)) == 0 || conversion % 4096 == 0))
+                $fdisplay(trace, "%0d %.9f", conversion, real'(g_cal) / 8388608.0);
             if (conversion >= conversions - longint'(length)) begin
                 slot = int'(conversion % longint'(length));
                 words[slot] = int'(dout);
             end
         end
 
+        if (trace != 0) $fclose(trace);
         fd = $fopen(out_path, "w");
         if (fd == 0) $fatal(1, "record: cannot write %s", out_path);
         for (longint n = conversions - longint'(length); n < conversions; n++) begin
