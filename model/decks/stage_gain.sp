@@ -1,0 +1,73 @@
+stage_gain: a short whole-stage run on transistors for the stage gain that the model must match
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $STANDARD_CELLS
+.include cells/stage.spice
+.include $STIMULUS
+.include benches/stage_fixture.spice
+
+* DEVICE UNDER TEST
+xstage vinp vinn clk vrefp vrefn vcm_in pn pn_en pn_wide voutp voutn phi2e t0 t1 t2 t3 vdd_stage 0 stage
+
+* INPUT
+rsignal_p signal_p vinp 50
+rsignal_n signal_n vinn 50
+xenable_level pn_en vdd_bench 0 sg13g2_tiehi
+xwide_level pn_wide vdd_bench 0 sg13g2_tielo
+
+* CLOCK
+* High is the track phase; the first falling edge at 50 ns is the first sampling instant. The source
+* is in the stimulus file.
+rclock clock_source clk 50
+
+.control
+set num_threads=1
+save v(vinp) v(vinn) v(voutp) v(voutn) v(vrefp) v(vrefn) v(phi2e) v(t0) v(t1) v(t2) v(t3) v(pn)
+save v(xstage.sump) v(xstage.sumn) v(vcm_in)
+let stop_time = conversions * 100n + 2n
+* As stage_ramp: the stage's supply decoupling lets the transient converge at reltol 1e-3 with a
+* 1 ns largest step, about half the time points of 1e-4 with the same residues within 0.02 mV.
+option reltol=1e-3
+tran 0.2n $&stop_time 0 1n
+let input_difference = v(vinp) - v(vinn)
+let residue_difference = v(voutp) - v(voutn)
+let reference_difference = v(vrefp) - v(vrefn)
+let output_common = 0.5 * (v(voutp) + v(voutn)) - v(vcm_in)
+let summing_common = 0.5 * (v(xstage.sump) + v(xstage.sumn)) - 0.5 * v(vcm_in)
+
+* CONVERSIONS
+* A failed meas keeps the old value, so every figure starts at 999 and the script refuses that value.
+let half = vdd / 2
+let count = conversions
+echo "conversion vin residue reference t0 t1 t2 t3 pn output_cm summing_cm" > conversions.txt
+let k = warm_up
+while k < count
+  let sample_time = k * 100n + 50.2n
+  let amplify_time = k * 100n + 60n
+  let held_time = (k + 1) * 100n + 0.5n
+  let vin_k = 999
+  let residue_k = 999
+  let reference_k = 999
+  let t0_k = 999
+  let t1_k = 999
+  let t2_k = 999
+  let t3_k = 999
+  let pn_k = 999
+  let output_cm_k = 999
+  let summing_cm_k = 999
+  meas tran vin_k find input_difference at=$&sample_time > /dev/null
+  meas tran residue_k find residue_difference when v(phi2e)=$&half fall=1 td=$&amplify_time > /dev/null
+  meas tran reference_k find reference_difference when v(phi2e)=$&half fall=1 td=$&amplify_time > /dev/null
+  meas tran t0_k find v(t0) at=$&held_time > /dev/null
+  meas tran t1_k find v(t1) at=$&held_time > /dev/null
+  meas tran t2_k find v(t2) at=$&held_time > /dev/null
+  meas tran t3_k find v(t3) at=$&held_time > /dev/null
+  meas tran pn_k find v(pn) at=$&sample_time > /dev/null
+  meas tran output_cm_k find output_common when v(phi2e)=$&half fall=1 td=$&amplify_time > /dev/null
+  meas tran summing_cm_k find summing_common when v(phi2e)=$&half fall=1 td=$&amplify_time > /dev/null
+  echo "$&k $&vin_k $&residue_k $&reference_k $&t0_k $&t1_k $&t2_k $&t3_k $&pn_k $&output_cm_k $&summing_cm_k" >> conversions.txt
+  let k = k + 1
+end
+rusage totcputime
+.endc
+.end
