@@ -1,7 +1,7 @@
 CORNER ?= typ
 JOBS ?= 8
 
-.PHONY: stage test tables stimulus signoff sim layout layout-plot extract couplings
+.PHONY: stage test tables stimulus signoff sim layout layout-plot extract couplings flow
 
 # MAIN JOB
 stage: extract
@@ -37,6 +37,10 @@ layout-plot: layout
 # Each summing-node coupling of the extracted core against its mirror.
 couplings: extract
 	python3 layout/couplings.py
+
+# CALIBRATION LOGIC
+flow:
+	flow/run.sh build/flow
 
 # SIGN-OFF
 signoff: extract
