@@ -2,7 +2,7 @@ CORNER ?= typ
 JOBS ?= 8
 
 .PHONY: stage test tables stimulus signoff sim layout layout-plot extract couplings \
-	model-binary gcal gcal-seeds cal-bench cal-reset
+	model-binary gcal gcal-seeds cal-bench cal-reset flow
 
 # MAIN JOB
 stage: extract
@@ -55,6 +55,9 @@ cal-bench:
 
 cal-reset:
 	tb/cal_reset.sh
+
+flow:
+	flow/run.sh build/flow
 
 # SIGN-OFF
 signoff: extract
