@@ -2,7 +2,7 @@ CORNER ?= typ
 JOBS ?= 8
 
 .PHONY: stage test tables stimulus signoff sim layout layout-plot extract couplings \
-	model-binary gcal gcal-seeds cal-bench cal-reset flow
+	model-binary gcal gcal-seeds cal-bench cal-reset flow model-plots
 
 # MAIN JOB
 stage: extract
@@ -58,6 +58,18 @@ cal-reset:
 
 flow:
 	flow/run.sh build/flow
+
+# The spectrum after calibration and g_cal converging, from the typ parameters of the last sign-off run.
+PARAMETERS ?= build/signoff/stage/spec/model/typ/parameters.txt
+PLOT_TITLE ?= model, parameters of the sign-off run at typ, seed 1
+
+model-plots: model-binary
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
+	mkdir -p build/plots
+	build/model/record +parameters=$(PARAMETERS) +seed=1 +gain_error=-0.01 +conversions=8388608 \
+		+bin=1637 +record=16384 +amplitude_dbfs=-0.5 +out=build/plots/dout.txt \
+		+summary=build/plots/summary.txt +trace=build/plots/trace.txt > build/plots/record.log
+	python3 doc/plot_model.py build/plots --bin 1637 --title "$(PLOT_TITLE)"
 
 # SIGN-OFF
 signoff: extract

@@ -3,8 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who worked concrete cases through it. Each line
 below is a fault they showed, with its failing case, what the design does about it and the run that
-covers it. Lines marked *waiting* name a part that is not built yet (the calibration logic, the model
-or the drawn core); they stay in ``signoff/pending`` until that part lands.
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -22,14 +21,14 @@ or the drawn core); they stay in ``signoff/pending`` until that part lands.
      - The decoder latches pn, pn_en and pn_wide, closing as phi1e falls with clk. clockgen exports
        phi2e, which falls at the rising clk edge, ahead of phi2.
      - stage_ramp drives pn from a register clocked on the rising edge and samples the next-stage load
-       on phi2e. The flow constraint on pn as an output is *waiting* for the calibration logic.
+       on phi2e. The flow's constraints time pn, pn_en and pn_wide as outputs to the falling edge
+       (cal_flow's four slack rows).
    * - 2
      - The strobe rose at the sampling instant, so comparator kickback reached the input before the
        top plates opened (0.5 to 14 mV at the residue).
      - serious
      - The strobe rises after phi1 falls (about 1 ns after the falling clk edge at typ).
-     - stage_ramp residue_error_mv, with points above Vref/2 of input. The extracted-core row is
-       *waiting* for the drawn core.
+     - stage_ramp residue_error_mv on the extracted core, with points above Vref/2 of input.
    * - 3
      - DAC and shift switches closed at phi2 on the previous code held in the SR latch.
      - moderate
@@ -75,23 +74,27 @@ or the drawn core); they stay in ``signoff/pending`` until that part lands.
      - moderate
      - 1/n step, per-region mean subtraction and inverse-variance weights, 36 fractional bits or
        rounding.
-     - ``make gcal-seeds``: 30 seeds of 2^23 conversions at nominal parameters, sigma 0.042%, worst
-       0.103%. The gcal row at the corners is *waiting* for the model bench.
+     - The gcal row at every corner, with the parameters measured on the transistors there;
+       ``make gcal-seeds``: 30 seeds of 2^23 conversions at nominal parameters, sigma 0.042%, worst
+       0.103%.
    * - 10
      - Cpn/Cf mismatch and the D and S steps limit SFDR to 67.7 to 85 dB over ten draws.
      - moderate (stretch)
-     - A foreground measurement of the D, S and PN steps at power-up serves the stretch row.
-     - *waiting*: sfdr_mismatch stretch row.
+     - A foreground measurement of the D, S and PN steps at power-up serves the stretch row. It is not
+       built: the stage has no input that forces the sub-DAC and shift codes, and adding one changes
+       the stage's ports. The stretch row gates nothing and stands in ``signoff/pending``.
+     - sfdr_mismatch stretch row, 10 samples of the model with each sample's capacitors, after the
+       background calibration alone.
    * - 11
      - The feedback factor assumed Cin = 0.13 pF and the noise share assumed Cc = 0.3 pF.
      - moderate
      - Cin budgeted at 0.3 pF, feedback factor 0.26, Cc near 1 pF, gm1 about 0.9 mS a side.
-     - ota_loop. The .noise estimate is *waiting* for the model bench.
+     - ota_loop; the .noise estimate of the model bench at every corner.
    * - 12
      - Phase margin designed at exactly 60 deg leaves nothing for extraction and the MIM corners.
      - moderate
      - 65 deg on the schematic with estimated wiring at the worst corner.
-     - ota_loop at every corner. The extracted row is *waiting* for the drawn core.
+     - ota_loop at every corner on the extracted core.
    * - 13
      - The next stage's plain NMOS switch has almost no drive at a 0.8 V residue at slow_cold.
      - moderate

@@ -24,17 +24,22 @@ def logic(levels, vdd):
     return (levels > vdd / 2).astype(int)
 
 
+def decisions(records, vdd):
+    """D, S and P (+-1) of each conversion from its recorded t0..t3 and pn levels."""
+    bits = [logic(records[name], vdd) for name in ("t0", "t1", "t2", "t3")]
+    codes = [decode(column) for column in zip(*bits)]
+    dac = np.array([code[0] for code in codes])
+    shift = np.array([code[1] for code in codes])
+    return dac, shift, 2 * logic(records["pn"], vdd) - 1
+
+
 def evaluate(records, vdd, pn_weight=PN_WEIGHT):
     """Figures of a record, all nan off the working state; the transfer is taken against the reference at the stage's pins."""
     if any(np.any(values == FAILED) for values in records.values()):
         raise MeasurementError("a measurement failed in the deck (value 999)")
     if not working(records["output_cm"], records["summing_cm"]):
         return {name: float("nan") for name in FIGURES}
-    bits = [logic(records[name], vdd) for name in ("t0", "t1", "t2", "t3")]
-    codes = [decode(column) for column in zip(*bits)]
-    dac = np.array([code[0] for code in codes])
-    shift = np.array([code[1] for code in codes])
-    pn = 2 * logic(records["pn"], vdd) - 1
+    dac, shift, pn = decisions(records, vdd)
     vref = records["reference"]
     ideal = ideal_residue(records["vin"], dac, shift, pn, pn_weight / 2048, vref)
     residue_error, gain = residue_error_mv(records["residue"], ideal)

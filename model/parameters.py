@@ -15,8 +15,8 @@ sys.path.insert(0, str(ROOT))
 
 from benches.stimulus import pwl, stimulus  # noqa: E402
 from measure.stage_ramp import COLUMNS as CONVERSION_COLUMNS  # noqa: E402
-from measure.stage_ramp import PN_WEIGHT, evaluate, logic  # noqa: E402
-from measure.transfer import MeasurementError, decode, fitted_gain, ideal_residue, read_records  # noqa: E402
+from measure.stage_ramp import PN_WEIGHT, decisions, evaluate  # noqa: E402
+from measure.transfer import MeasurementError, fitted_gain, ideal_residue, read_records  # noqa: E402
 
 DECKS = ROOT / "model" / "decks"
 STAGE = ROOT / "cells" / "stage.spice"
@@ -366,11 +366,7 @@ def equation_residues(vin, dac, shift, pn, vref, values):
 
 def equation_gain(records, values, vdd):
     """Fitted stage gain of the equation on the conversions of the whole-stage run, as stage_ramp fits the transistors."""
-    bits = [logic(records[name], vdd) for name in ("t0", "t1", "t2", "t3")]
-    codes = [decode(column) for column in zip(*bits)]
-    dac = np.array([code[0] for code in codes])
-    shift = np.array([code[1] for code in codes])
-    pn = 2 * logic(records["pn"], vdd) - 1
+    dac, shift, pn = decisions(records, vdd)
     vref = records["reference"]
     residue = equation_residues(records["vin"], dac, shift, pn, vref, values)
     return fitted_gain(residue, ideal_residue(records["vin"], dac, shift, pn, PN_WEIGHT / 2048, vref))
