@@ -2,6 +2,7 @@ amplify_noise: output noise of the amplify phase, the OTA with its switches, fee
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $MEASURED
+.include $NODESET
 .include model/decks/amplify_fixture.spice
 
 * NOISE REFERENCE

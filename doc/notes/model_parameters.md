@@ -19,7 +19,7 @@ The script exits non-zero when ngspice reports an error, when a deck did not wri
 
 - **cs, cf, csh, cpn_normal, cpn_wide.** Both plates of a group are driven at 1 MHz, the p plate in phase and the n plate 90 degrees ahead, while sources hold each summing node at vcmi and read its current. A side's value is its own plate less the other side's plate, since the two move apart in the differential half circuit. The values include the wiring between each summing node and its own plates (about 5.2 fF a group on the drawn core) and the 0.35 fF that each summing node has to the other side's plates. The flip switches are open (phi2 low), because with them closed a drive on a Cf plate moves the OTA's inner nodes through its Miller capacitors and reads about 3 fF that the settled amplify phase does not see. The OTA sits in its reset (phi1 high) so that it needs no balance.
 - **cp.** The summing nodes are driven +-0.5 V with every plate held; the capacitance of each side less its five plates is Cp. It holds the OTA input, the top-plate switch, the wiring to vss and twice the 27.6 fF between the summing nodes. Cp moves the gain only through b, and 10% of Cp moves it by less than 0.001%.
-- **ota_gain_k.** The summing nodes are held through 1 TH inductors at vcmi plus and minus a level. A servo sets the level for a differential output of 0, +0.5 V and -0.5 V, and a DC sweep of 200 steps with the servo off covers that span. `ota_gain_k` is the secant gain -V / (Vx(V) - Vx(0)) at the nine outputs from -0.4 V to +0.4 V, which is the A of Vres = a [...] with the offset left out. The incremental gain and the offset are written beside it.
+- **ota_gain_k.** The summing nodes are held through 1 TH inductors at vcmi plus and minus a level. A servo sets the level for a differential output, and DC sweeps of its target walk the output from the balance to +0.5 V and to -0.5 V in 5 mV steps, reading the OTA's input at every point. `ota_gain_k` is the secant gain -V / (Vx(V) - Vx(0)) at the nine outputs from -0.4 V to +0.4 V, which is the A of Vres = a [...] with the offset left out. The incremental gain and the offset are written beside it.
 - **threshold_m3 .. threshold_p3.** Four comparators with their own inputs share one ladder, with the references through the stage fixture's 5 ohm. Each round is one conversion of all four at their own levels. Each threshold is halved from +-8 mV around its nominal value to 0.25 mV in six rounds, and a search that ends at a bound it never left is widened once to +-64 mV. The value written is the middle of the last bracket.
 - **noise_residue_rms, noise_input_rms.** An estimate from two `.noise` runs, written with `noise_is_estimate 1`:
   - Amplify phase: the output is the differential voltage on the next stage's sampling plates, so it is what that stage holds. The next stage's own switches are left out, as their noise is that stage's kT/C. The gate-current shot noise is left out too: the summing nodes float in the AC analysis and integrate it into a 1/f^2 rise below 1 kHz, where in the stage they are reset every cycle.
@@ -78,7 +78,7 @@ The transistors read a stage gain 0.03 to 0.06% above the equation at every corn
 
 ## Mismatch mode
 
-`python3 model/parameters.py --mismatch` is the same without the whole-stage run and the threshold search. The capacitors, Cp, the OTA gain and offset and the noise are measured on the sample's devices; the thresholds are the ladder's ideal ones (`thresholds_measured 0`). The per-side lines (`cs_p`, `cs_n`, ...) carry the sample's capacitor mismatch. `signoff sim build/scratch/params.toml model_mismatch --samples 2 -j 1` gave:
+`python3 model/parameters.py --mismatch` is the same without the whole-stage run, the threshold search and the track-phase noise run. The capacitors, Cp, the OTA gain and offset and the amplify-phase noise are measured on the sample's devices. The thresholds are the ladder's ideal ones (`thresholds_measured 0`), and the sampled noise is its thermal-equilibrium value from the sample's capacitances (`noise_sampling_simulated 0`), which the track-phase run meets within 6% at every corner. The per-side lines (`cs_p`, `cs_n`, ...) carry the sample's capacitor mismatch. `signoff sim build/scratch/params.toml model_mismatch --samples 2 -j 1` gave:
 
 | sample | cs_p, cs_n (fF) | cf_p, cf_n (fF) | csh_p, csh_n (fF) | ota_offset (mV) | ngspice CPU (s) |
 |---|---|---|---|---|---|
@@ -92,3 +92,5 @@ The transistors read a stage gain 0.03 to 0.06% above the equation at every corn
 - The gain sweep first drove the OTA from rail to rail over +-20 mV. A mismatch sample's operating point failed there, and at slow_hot the first point of a sweep settled on another solution (-0.9 V where the output was +0.7 V). The servo now finds the span without reaching a rail, the span is walked by a DC sweep of the servo's target, and every sweep drops its first point. A servo gain of 100 let the solver settle with the summing nodes at -110 V, so it is 1.
 - A behavioural source for the boosted plates of the input switches lost the track-phase operating point. They are held by a plain source at vcm + 0.86 vdd through an inductor.
 - Integrated from 1 Hz, the amplify noise was 1.5 mV, almost all gate-current shot noise on the floating summing nodes. See above for what is left out.
+- The first sign-off run with 10 mismatch samples lost 4 of them. On two, the gain sweep with the servo off found no operating point at its first point, an end of the span. The sweep now walks the servo's target from the balance, as the span search did, with the same gains to the printed digit at typ. On one, the amplify-phase noise run, with the sparse solver that .noise needs, found no operating point, and with reltol 1e-6 it settled with the outputs 0.73 V apart. The gain deck's operating point, written by wrnodev, now starts the noise run as a .nodeset, and the sample converges on the same balance. On two, the track-phase noise run found no operating point (every node nan). The mismatch mode takes the sampled noise at its equilibrium value instead; the cause in the track-phase deck was not found.
+- After these fixes the 10 samples at typ gave SFDR from 68.3 to 92.8 dB (3 under the stretch row's 75 dB) and SNDR from 59.96 to 63.48 dB, and the full mode at typ and slow_cold gave the same figures as before.
