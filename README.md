@@ -18,41 +18,50 @@ Vref is 0.5 V (1 Vpp differential), VCM 0.6 V, the supply 1.08 to 1.32 V and the
                      ▲                  ▲
  vrefp/vrefn ─► ladder (rppd)     pn, pn_en, pn_wide from the calibration
  bias (constant gm, start-up) ─► OTA current, vcmi
+
+ calibration (rtl/): t[3:0], backend word r ─► delay line, LMS for g_cal ─► dout, overrange, g_cal
+                     31-bit LFSR, mode registers ─► pn, pn_en, pn_wide to the stage
 ```
 
 ## Results
 
-The rows below are the specification's, with the worst case over the corners or mismatch samples. They come from one whole `.ci/run` in a fresh clone of commit b28d46e (27 min 8 s on 8 cores, 199 CPU-minutes of user time). That run ended SIGNOFF PASS for `signoff/mdac_core.toml` and SIGNOFF OPEN for `signoff/stage.toml`, whose open rows are the bootstrap_stress rows and the parts that are not built yet; the sources since differ from that commit only in documents. The MDAC core is drawn: residue_error and phase_margin run on the netlist that Magic extracts from its layout, with the rest of the stage on its schematic (signoff prints such mixed runs as "on the schematic"). Every other transistor figure is schematic. The model rows wait for the model.
+The rows below are the specification's, with the worst case over the corners or mismatch samples. They come from one whole `.ci/run` in a fresh clone of commit 16fec16 (23 min 16 s on 8 cores, 146 CPU-minutes of user time). That run ended SIGNOFF PASS for `signoff/mdac_core.toml` and SIGNOFF OPEN for `signoff/stage.toml`, whose open rows are the two bootstrap_stress rows. The MDAC core is drawn, and every stage bench runs on the netlist that Magic extracts from its layout with the rest of the stage on its schematic (signoff prints such mixed runs as "on the schematic"). The model rows come from the real-number model with its parameters measured on those transistors at the same corner. The datasheet (`doc/datasheet.md`) has every figure with its margin, the model's figures at each corner, the noise estimate, the area and the plots.
 
 | row | limit | worst figure | where | source | bench |
 |---|---|---|---|---|---|
-| function_typ: code error through an ideal backend with D_comp and PN removed | 2 LSB | 0.40 LSB | typ | extracted core, rest schematic | stage_ramp |
-| function: the same at every corner | 2 LSB | 0.49 LSB | slow_cold | extracted core, rest schematic | stage_ramp, four corners |
-| residue_error: against the ideal shifted transfer after a fitted gain | 0.5 mV | 0.161 mV | slow_cold | extracted core, rest schematic | stage_ramp, four corners |
-| power at 10 MS/s, bench clock and reference excluded | 2.5 mW | 0.559 mW | typ | extracted core, rest schematic | stage_ramp |
-| peak_residue with Vref/8 PN | 0.8 Vref | 0.686 Vref | typ, sample 2 of 20 | extracted core, rest schematic | peak_residue, 20 samples |
-| pn_wide_peak with 3Vref/16 PN (stretch) | 1.0 Vref | 0.744 Vref | typ, sample 2 of 20 | extracted core, rest schematic | peak_residue, 20 samples |
-| threshold sigma, -3Vref/4, -Vref/4, +Vref/4, +3Vref/4 | 10 mV | 4.54, 4.64, 4.45, 4.72 mV | typ, 30 samples | schematic | comparator_threshold |
-| phase_margin, amplify-phase loop with next-stage load | 60 deg | 73.7 deg | slow_cold | extracted core, bias and switches schematic | ota_loop, four corners |
-| phase_margin of the drawn core alone, with the bench's bias | 60 deg | 72.8 deg | slow_hot | extracted core | ota_loop of signoff/mdac_core.toml, four corners |
-| cm_phase_margin | 45 deg | 81.5 deg | slow_hot | extracted core, rest schematic | ota_loop, four corners |
+| function_typ: code error through an ideal backend with D_comp and PN removed | 2 LSB | 0.40 LSB | typ | extracted core | stage_ramp |
+| function: the same at every corner | 2 LSB | 0.49 LSB | slow_cold | extracted core | stage_ramp, four corners |
+| residue_error: against the ideal shifted transfer after a fitted gain | 0.5 mV | 0.161 mV | slow_cold | extracted core | stage_ramp, four corners |
+| power at 10 MS/s, bench clock and reference excluded | 2.5 mW | 0.559 mW | typ | extracted core | stage_ramp |
+| peak_residue with Vref/8 PN | 0.8 Vref | 0.686 Vref | typ, sample 2 of 20 | extracted core | peak_residue, 20 samples |
+| pn_wide_peak with 3Vref/16 PN (stretch) | 1.0 Vref | 0.744 Vref | typ, sample 2 of 20 | extracted core | peak_residue, 20 samples |
+| threshold sigma, -3Vref/4, -Vref/4, +Vref/4, +3Vref/4 | 10 mV | 4.54, 4.68, 4.45, 4.72 mV | typ, 30 samples | schematic | comparator_threshold |
+| phase_margin, amplify-phase loop with next-stage load | 60 deg | 73.7 deg | slow_cold | extracted core | ota_loop, four corners |
+| cm_phase_margin | 45 deg | 81.5 deg | slow_hot | extracted core | ota_loop, four corners |
 | startup_time, 1 us and 100 us supply ramps | 5 us | 0.86 us | slow_hot | schematic | bias_startup, four corners |
 | startup_current | 2 uA | 14.0 uA | slow_cold | schematic | bias_startup, four corners |
+| sndr: -0.5 dBFS tone near 1 MHz, 1% gain error, after calibration, noise estimated from .noise | 60 dB | 63.09 dB | slow_hot | model | model, four corners |
+| gcal: g_cal against the true gain after 2^23 conversions, fixed seed | 0.2% | 0.034% | fast_cold | model | model, four corners |
+| model_gain: the model's stage gain against the transistors' | 0.1% | 0.040% | fast_cold | model and extracted core | model, four corners |
+| sfdr_mismatch with each sample's capacitors (stretch) | 75 dB | 68.3 dB, not met | typ, sample 2 of 10 | model | model_mismatch, 10 samples |
+| logic_bench: failed checks of the self-checking bench | 0 | 0 of 102 | nominal parameters | model and RTL | cal_bench, Verilator |
+| logic_reset: unknown outputs after reset | 0 | 0 | | RTL | cal_reset, Icarus |
+| setup and hold slack at the slow corner, 5% derate | 0 ns | 44.43 ns, 0.310 ns | | routed logic | cal_flow |
+| setup and hold slack at the fast corner, 5% derate | 0 ns | 44.65 ns, 0.099 ns | | routed logic | cal_flow |
+| route_violations | 0 | 0 | | routed logic | cal_flow |
 | bootstrap_stress, the project's own row | 1.32 V | 1.3525 V, not met | fast_cold | schematic | bootstrap_stress, four corners |
 | bootstrap_stress at slow_cold and 1.32 V, own row | 1.32 V | 1.3727 V, not met | slow_cold, 1.32 V | schematic | bootstrap_stress |
 | DRC, LVS of the drawn core | 0 errors, match | 0 errors, 171 devices and 27 ports match | | layout | signoff/mdac_core.toml |
-| sndr, gcal, model_gain | | not built | | model | the model and the calibration logic come later |
-| logic bench, reset and flow rows | | not built | | | |
 
-Both planted start-up faults and the planted layout fault (the stems cut off the input gates, caught by LVS) were caught. The core measures 205.7 um by 155.1 um (31,914 um2 in its bounding box, 3,875 fF of extracted wiring). bootstrap_stress stays unmet after three attempts and is listed as out of reach at a 1.32 V supply, with the reasons in `signoff/pending` and the note on the third attempt.
+All five planted faults were caught: the bias start-up branch left unconnected (two rows), the decoder's PN outputs wired in the wrong order (model_gain), the calibration reading the previous conversion's P (logic_bench), and in the core's own configuration the stems cut off the input gates (LVS). bootstrap_stress stays unmet after three attempts and is listed as out of reach at a 1.32 V supply, with the reasons in `signoff/pending` and the note on the third attempt. The SFDR stretch row is unmet on 3 of its 10 samples, because the plan's foreground measurement of the D, S and PN steps is not built; `signoff/pending` says why.
 
-The layout of the core (`make layout-plot`, from build/gds/mdac_core.gds):
+The layout of the core (`make layout-plot`, from build/gds/mdac_core.gds), 205.7 um by 155.1 um:
 
 ![Layout of the MDAC core](doc/mdac_core_layout.png)
 
-The plot shows the 16 residues of an earlier stage_ramp run at typ on the ideal shifted transfer (schematic, drawn by `doc/plot_transfer.py`, which needs matplotlib).
+The residues of the stage_ramp run at typ of the same sign-off run on the ideal shifted transfer (extracted core, drawn by `doc/plot_transfer.py`, which needs matplotlib):
 
-![Measured residues on the ideal shifted transfer, stage_ramp at typ, schematic](doc/residue_transfer.png)
+![Measured residues on the ideal shifted transfer, stage_ramp at typ, extracted core](doc/residue_transfer.png)
 
 ## Ports
 
@@ -69,7 +78,7 @@ The plot shows the 16 residues of an earlier stage_ramp run at typ on the ideal 
 
 ## Use
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Magic, Netgen and KLayout as the machine has them, Python 3 with NumPy and pytest, gdstk in the kit's EDA Python for the layout (`make layout` installs it), and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Magic, Netgen, KLayout, Verilator, Icarus Verilog, Yosys and OpenROAD with the stock OpenROAD-flow-scripts in `FLOW_HOME`, as the machine has them, Python 3 with NumPy and pytest (matplotlib for the plots), gdstk in the kit's EDA Python for the layout (`make layout` installs it), and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
 | command | what it does |
 |---|---|
@@ -82,25 +91,32 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Magic, Netgen
 | `make tables`, `make stimulus` | regenerate the sizing tables and the stage_ramp stimulus |
 | `make model-binary` | the real-number model with the calibration logic, built once into build/model/record (Verilator) |
 | `make cal-bench`, `make cal-reset` | the calibration's self-checking bench around the model (`failures = N`) and its Icarus reset test (`unknown_outputs = N`) |
-| `make gcal`, `make gcal-seeds` | g_cal against the model's true gain after 2^23 conversions of a -0.5 dBFS tone with the gain 1% low, at nominal parameters, for seed 1 or for 30 seeds |
+| `make gcal`, `make gcal-seeds` | g_cal against the model's true gain after 2^23 conversions of a -0.5 dBFS tone with the gain 1% low, for seed 1 or for 30 seeds, at nominal parameters or at those of a model run (`PARAMETERS=build/signoff/stage/spec/model/typ/parameters.txt`) |
+| `make flow` | the calibration logic through the stock OpenROAD flow into build/flow, printing its slacks and routing violations |
+| `make model-plots` | the spectrum after calibration and g_cal converging, from the typ parameters of the last sign-off run |
 
 `.ci/run` installs what it needs, runs `make test`, builds and extracts the core, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
 
 ## CPU time
 
-A whole-stage conversion first cost about 31 s of CPU, and the sign-off run took 57 minutes on 8 cores and about 390 CPU-minutes. We cut the logic from 510 to 338 transistors, started the operating point from the latches' and clocks' track-phase state, lifted the largest time step to 1 ns, decoupled the stage's supply so that stage_ramp converges at reltol 1e-3, merged the extracted core's fingers back into one device each, and made peak_residue convert in its bisection trials (about 20 cycles a sample in place of 31) at reltol 1e-3, with the four searches in rounds and one pause a round (the note on the solver stops of peak_residue). stage_ramp now converts 19 times in 4.0 to 4.5 min of CPU at a corner when run alone beside other work, about 12 to 13 s a conversion with the operating point (the note on the CPU time of a whole-stage conversion). Samples and corners are as locked.
+A whole-stage conversion first cost about 31 s of CPU, and the sign-off run took 57 minutes on 8 cores and about 390 CPU-minutes. We cut the logic from 510 to 338 transistors, started the operating point from the latches' and clocks' track-phase state, lifted the largest time step to 1 ns, decoupled the stage's supply so that stage_ramp converges at reltol 1e-3, merged the extracted core's fingers back into one device each, and made peak_residue convert in its bisection trials at reltol 1e-3, with the four searches in rounds and one pause a round (the note on the solver stops of peak_residue). comparator_threshold gives each comparator its own input pair, so one trial steps all four searches (the note on the comparator bench's run time). The calibration flow maps for area (the note on the calibration flow). Samples and corners are as locked.
 
-| bench | runs in CI | CPU a run | CPU in the run of b28d46e | before the cut |
-|---|---|---|---|---|
-| stage_ramp | 4 corners | 4.6 to 5.0 min | 19 min | 38 min |
-| peak_residue | 20 samples at typ | 5.5 to 8.7 min | 124 min | about 330 min |
-| comparator_threshold | 30 samples at typ | 1.1 to 2.1 min | 43 min | 21 min |
-| ota_loop | 4 corners | 0.3 to 0.4 min | 1.4 min | 1 min |
-| bias_startup | 4 corners, and 4 more for each of two faults | 0.6 to 0.9 min | 8.5 min | 6 min |
-| bootstrap_stress | 4 corners and the 1.32 V row | 1.7 to 2.0 min | 9.4 min | 5 min |
-| signoff/mdac_core.toml | DRC, LVS, 4 corners, one fault | | about 1 min | |
+| bench | runs in CI | wall time a run in the sign-off run of 16fec16 | sum over its runs |
+|---|---|---|---|
+| stage_ramp | 4 corners | 1.7 to 2.1 min | 7.3 min |
+| peak_residue | 20 samples at typ | 2.2 to 6.3 min | 84 min |
+| comparator_threshold | 30 samples at typ | 0.1 to 0.7 min | 11.6 min |
+| ota_loop | 4 corners | 0.2 to 0.3 min | 1.1 min |
+| bias_startup | 4 corners | 0.7 to 0.8 min | 3.0 min |
+| bootstrap_stress | 4 corners and the 1.32 V row | 1.1 min | 5.5 min |
+| model | 4 corners, two ngspice runs at once | 1.6 to 2.0 min | 7.4 min |
+| model_mismatch | 10 samples at typ | 0.2 to 0.9 min | 3.9 min |
+| cal_bench, cal_reset | once | 0.7 min | 0.7 min |
+| cal_flow | once, two threads | 6.6 min | 6.6 min |
+| faults of signoff/stage.toml | start-up (two rows), model_gain and logic_bench at their corners | | 2.9 min of wall time for the four |
+| signoff/mdac_core.toml | DRC, LVS, 4 corners, one fault | | under 1 min |
 
-The CPU of each run is its wall time in that run, with eight runs sharing the eight cores, so it reads higher than the same run alone (a peak_residue sample takes about 3.5 min alone, and comparator_threshold took 34 to 43 s a sample in the run before the cut, on the same bench with a wider first bracket). The whole `.ci/run` took 27 min 8 s on 8 cores and 199 CPU-minutes of user time (200 with system time), against the 30 minutes and about 200 CPU-minutes that CI aims at. On a 2-core machine, where fewer runs share the memory, we expect about 100 minutes, inside CI's 120; that was not run. peak_residue is most of it.
+The times are wall times of each run with eight runs sharing the eight cores, so they read higher than the same run alone (a peak_residue sample takes about 3.5 min alone). The whole `.ci/run` took 23 min 16 s on 8 cores and 146 CPU-minutes of user time (147 with system time), against the 30 minutes and about 200 CPU-minutes that CI aims at. On a 2-core machine we expect 75 to 80 minutes, inside CI's 120; that was not run.
 
 ## Design
 
@@ -122,4 +138,4 @@ The MDAC core is drawn by `layout/mdac_core.py` with gdstk from the kit's PCells
 
 The benches are plain ngspice decks in `benches/`. The measurement code in `measure/` turns their records into the residue error, the code error through an ideal backend and the peak residue; `tests/` holds its tests. Design failures and their fixes are kept in `doc/notes/`, and `doc/design_review.rst` lists the review findings and what covers each. `doc/crossings.md` has each block's shortest bench at the crossings of the corners that the specification's ranges allow. The two crossings of passives against transistors need corners of their own, in `crossings/stage_crossings.toml`, which stays outside `signoff/` so that CI does not run it.
 
-The calibration logic is synthesisable SystemVerilog in `rtl/`, and its benches are in `tb/` (the note on the calibration logic). The real-number model of the stage, its ideal 12-bit backend and the record top that carries the long records are in `model/` (the note on the stage model). The model's parameters from the block simulations, its bench and the flow of the logic are not built yet; `signoff/pending` lists them with every row that is not met.
+The calibration logic is synthesisable SystemVerilog in `rtl/`, its self-checking bench and its Icarus reset test are in `tb/` (the note on the calibration logic), and `flow/` takes it through the kit's stock OpenROAD flow with one script (`flow/run.sh`). The real-number model of the stage, its ideal 12-bit backend and the record top that carries the long records are in `model/` (the note on the stage model). `model/parameters.py` measures the model's parameters on the transistors at each corner: the capacitors and the summing node's parasitics on the extracted core, the OTA's gain over the swing, the comparator thresholds, a .noise estimate, and a short whole-stage run whose stage gain the model must match (the note on the model parameters). `model/bench.py` then runs 2^23 conversions through the model and the calibration logic in Verilator, and `measure/spectrum.py` reads SNDR and SFDR from the last 2^14 words.

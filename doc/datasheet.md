@@ -10,10 +10,10 @@ The analog stage is transistors: the MDAC core (OTA and capacitor array) is draw
 |---|---|
 | sample rate | 10 MS/s, clk high is the track phase |
 | reference | Vref = vrefp - vrefn = 0.5 V (0.85 V and 0.35 V), vcm = 0.6 V, from the bench |
-| full scale | +-Vref differential (1 Vpp); the stage converts up to +-1.25 Vref |
+| full scale | +-Vref differential (1 Vpp); Dout saturates beyond it with overrange |
 | supply | 1.08 to 1.32 V |
 | temperature | 0 to 70 C |
-| corners signed off | typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 70 C, wcs passives), slow_cold (ss, 1.08 V, 0 C, wcs), fast_cold (ff, 1.32 V, 0 C, bcs) |
+| corners of the sign-off run | typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 70 C, wcs passives), slow_cold (ss, 1.08 V, 0 C, wcs), fast_cold (ff, 1.32 V, 0 C, bcs) |
 
 ## Transfer
 
@@ -75,20 +75,112 @@ R is the backend word with LSB Vref/2048 over +-Vref. Dout saturates at -2048 an
 
 ## Results
 
-FIGURES
+Every figure below comes from one whole `.ci/run` in a fresh clone of commit 16fec16 (the sign-off run of 16fec16: 23 min 16 s on 8 cores, 146 CPU-minutes of user time, SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the stage, whose open rows are the two bootstrap_stress rows). The source says what was simulated: "extracted core" means the MDAC core as Magic extracts it from its layout with every other block on its schematic; "model" means the real-number model with parameters measured on those transistors at the same corner. The worst case over the corners or samples is given.
+
+| row | limit | worst | margin | where | source | bench |
+|---|---|---|---|---|---|---|
+| function_typ: code error through an ideal backend with D_comp and PN removed | 2 LSB | 0.40 LSB | 1.60 LSB | typ | extracted core | stage_ramp |
+| function: the same at every corner | 2 LSB | 0.49 LSB | 1.51 LSB | slow_cold | extracted core | stage_ramp |
+| residue_error against the ideal shifted transfer | 0.5 mV | 0.161 mV | 0.339 mV | slow_cold | extracted core | stage_ramp |
+| peak_residue with Vref/8 PN, 20 mismatch samples | 0.8 Vref | 0.686 Vref | 0.114 Vref | typ, sample 2 | extracted core | peak_residue |
+| pn_wide_peak with 3Vref/16 PN (stretch) | 1.0 Vref | 0.744 Vref | 0.256 Vref | typ, sample 2 | extracted core | peak_residue |
+| threshold sigma, -3Vref/4, -Vref/4, +Vref/4, +3Vref/4, 30 samples | 10 mV | 4.54, 4.68, 4.45, 4.72 mV | 5.28 mV | typ | schematic | comparator_threshold |
+| power at 10 MS/s, bench clock and reference excluded | 2.5 mW | 0.559 mW | 1.94 mW | typ | extracted core | stage_ramp |
+| phase_margin of the amplify-phase loop with the next-stage load | 60 deg | 73.7 deg | 13.7 deg | slow_cold | extracted core | ota_loop |
+| cm_phase_margin | 45 deg | 81.5 deg | 36.5 deg | slow_hot | extracted core | ota_loop |
+| startup_time, 1 us and 100 us supply ramps | 5 us | 0.86 us | 4.14 us | slow_hot | schematic | bias_startup |
+| startup_current | 2 uA | 14.0 uA | 12.0 uA | slow_cold | schematic | bias_startup |
+| sndr, -0.5 dBFS tone near 1 MHz, 1% gain error, after calibration, noise an estimate | 60 dB | 63.09 dB | 3.09 dB | slow_hot | model | model |
+| gcal: g_cal against the true gain after 2^23 conversions, seed 1 | 0.2% | 0.0342% | 0.166% | fast_cold | model | model |
+| model_gain: the model's stage gain against the transistors' | 0.1% | 0.0402% | 0.060% | fast_cold | model and extracted core | model |
+| sfdr_mismatch with each sample's capacitors (stretch), 10 samples | 75 dB | 68.3 dB, not met | -6.7 dB | typ, sample 2 | model | model_mismatch |
+| logic_bench: failed checks of cal_bench | 0 | 0 of 102 | | nominal parameters | model and RTL | cal_bench (Verilator) |
+| logic_reset: unknown outputs after reset | 0 | 0 | | | RTL | cal_reset (Icarus) |
+| setup and hold slack, slow corner, 5% derate | 0 ns | 44.43 ns, 0.310 ns | | slow Liberty | routed logic | cal_flow |
+| setup and hold slack, fast corner, 5% derate | 0 ns | 44.65 ns, 0.099 ns | | fast Liberty | routed logic | cal_flow |
+| route_violations | 0 | 0 | | | routed logic | cal_flow |
+| bootstrap_stress, the project's own row | 1.32 V | 1.3525 V, not met | -0.033 V | fast_cold | schematic | bootstrap_stress |
+| bootstrap_stress at slow_cold and 1.32 V, own row | 1.32 V | 1.3727 V, not met | -0.053 V | slow_cold, 1.32 V | schematic | bootstrap_stress |
+| DRC and LVS of the drawn core | 0 errors, match | 0 errors, match | | | layout | signoff/mdac_core.toml |
+
+The model rows at each corner:
+
+| corner | sndr_db | sfdr_db | gcal_error_pct | gain_match_pct | stage gain, transistors | stage gain, model |
+|---|---|---|---|---|---|---|
+| typ | 63.43 | 85.84 | -0.0305 | 0.0051 | 0.999740 | 0.999791 |
+| slow_hot | 63.09 | 85.52 | -0.0322 | 0.0258 | 0.999981 | 0.999723 |
+| slow_cold | 63.83 | 85.64 | -0.0328 | 0.0375 | 1.000212 | 0.999837 |
+| fast_cold | 63.39 | 85.14 | -0.0342 | 0.0402 | 1.000199 | 0.999797 |
+
+The sfdr_mismatch samples read 76.4, 68.3, 74.8, 92.5, 92.8, 77.1, 76.7, 74.1, 78.5 and 79.9 dB, with SNDR from 59.96 to 63.48 dB. The plan's foreground measurement of the D, S and PN steps, which would serve this stretch row, is not built: the stage has no input that forces its sub-DAC and shift codes. The background calibration alone references g_cal to Cpn/Cf, so the mismatch of Cs, Csh and Cpn against Cf stays in the output as steps at the region edges.
+
+The four planted faults of the stage configuration were caught in that run: the bias start-up branch left unconnected (startup_time and startup_current), the decoder's PN outputs wired in the wrong order (model_gain), and the calibration reading the previous conversion's P (logic_bench). The drawn core's configuration caught its planted layout fault (the input gates cut off their summing stems) in LVS.
 
 ## Noise
 
-NOISE
+The noise is an estimate from .noise, because ngspice's devices are silent in transient and it has no periodic noise analysis. The model bench integrates two runs from 1 kHz to 10 GHz at each corner: the charge that the track phase leaves on the summing nodes as the top plates open, and the amplify phase's output noise on the next stage's sampling plates (that stage's own switches left out). The model adds the total as Gaussian noise at the residue.
+
+| corner | sampled, at the residue (uV) | amplify phase (uV) | total at the residue (uV) | input-referred (uV) |
+|---|---|---|---|---|
+| typ | 249.4 | 332.4 | 415.6 | 207.8 |
+| slow_hot | 263.9 | 344.5 | 433.9 | 217.0 |
+| slow_cold | 236.8 | 314.4 | 393.6 | 196.8 |
+| fast_cold | 245.3 | 336.7 | 416.6 | 208.3 |
+
+- The sampled part agrees with its thermal-equilibrium value, sqrt(2 k T Ctot)/Cf times the closed-loop gain, within 6% at every corner.
+- At typ, the OTA's input pair gives 167 uV a side at the residue, its first-stage NMOS loads 91 uV, and the top-plate switches 153 uV a side in the track phase.
+- The input-referred noise is 197 to 217 uV, over the plan's 177 uV for the stage alone (190 uV with an ideal backend's 70 uV). The model's 12-bit backend adds its own quantisation, and the SNDR row is still met with 3.1 dB to spare.
 
 ## Calibration
 
-GCAL
+The calibration logic (rtl/calibration.sv, the note on the calibration logic) launches pn, pn_en and pn_wide from a 31-bit LFSR and two mode registers, carries P, the mode bits and t[3:0] through a delay line as long as the backend's latency (3 cycles), and updates
+
+    g_cal <- g_cal - mu_n k_r P (g_cal (R - m_r) - w P) / w
+
+with m_r the running mean of the region, k_r a power of two near the region's inverse residue variance and mu_n falling as 1/n in power-of-two stages. g_cal has 40 fractional bits, so no update is truncated. It saturates at 0.75 and 1.25, holds while PN is off, restarts its step when pn_wide changes, and skips an update for both signs of P whenever either could clip the backend.
+
+| figure | value | run | source |
+|---|---|---|---|
+| g_cal error after 2^23 conversions, seed 1 | -0.031% to -0.034% over the four corners | sign-off run of 16fec16 | model |
+| g_cal error over 30 seeds, typ parameters of that run | mean -0.005%, sigma 0.041%, largest +0.090% | `make gcal-seeds PARAMETERS=.../model/typ/parameters.txt` | model |
+| cal_bench | 0 of 102 checks failed | sign-off run of 16fec16 | model and RTL, nominal parameters |
+| cal_reset | 0 unknown output bits over 457 samples | sign-off run of 16fec16 | RTL in Icarus |
+| cells after the stock flow | 5,988 (73,920 um2) | sign-off run of 16fec16 | routed logic |
+| slack at 10 MHz, 5% derate | setup 44.43 / 44.65 ns, hold 0.310 / 0.099 ns (slow / fast) | sign-off run of 16fec16 | routed logic |
+
+The 30-seed spread is 4.9 times inside the 0.2% row at one sigma. Every seed runs the same parameters with another noise sequence and another starting phase of the tone.
 
 ## Area
 
-AREA
+| block | area (um2) | how it was found |
+|---|---|---|
+| mdac_core: OTA, capacitor array, switches | 31,914 (205.7 x 155.1 um bounding box) | the drawn layout |
+| ladder | 11,062 | estimated |
+| bias | 8,859 | estimated |
+| comparator, 4 | 5,041 | estimated |
+| bootstrap, 2 | 2,230 | estimated |
+| stage switches and supply decoupling | 2,984 | estimated |
+| clockgen | 1,079 | estimated |
+| decoder | 639 | estimated |
+| analog stage in all | about 63,800, the core drawn and the rest estimated | |
+| calibration logic | 73,920 in cells, 237,408 in its die at 36% utilisation | the stock flow's routed database |
+
+`doc/area.py` estimates each schematic block from its devices: W (L + 0.6 um) for each transistor with a floor of 2.7 um2, the plate plus 0.6 um for each MIM capacitor, 1.5 times the body of each rppd, and the kit's own area for each standard cell, all divided by a utilisation of 0.5 for wiring and spacing. These are estimates, not layouts. The core is 42% over the plan's 150 x 150 um.
 
 ## Plots
 
-PLOTS
+Residues of the stage_ramp run at typ on the ideal shifted transfer (sign-off run of 16fec16, extracted core, `doc/plot_transfer.py`):
+
+![Residue transfer](residue_transfer.png)
+
+Output spectrum after calibration, 2^14 words at the end of a 2^23-conversion record with the gain 1% low (model with the typ parameters of the sign-off run of 16fec16, seed 1, `make model-plots`):
+
+![Spectrum after calibration](model_spectrum.png)
+
+g_cal against the true gain over the same record (model, same run):
+
+![g_cal converging](model_gcal.png)
+
+The drawn MDAC core (`make layout-plot`, from the GDS that `layout/mdac_core.py` builds):
+
+![Layout of the MDAC core](mdac_core_layout.png)
