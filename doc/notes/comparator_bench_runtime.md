@@ -18,4 +18,4 @@ One sample now takes 34 s of CPU run alone, and the 30-sample run with two jobs 
 - Each comparator now has its own input pair, with the same 100 ohm source impedance and 1 pF load as before, so one trial takes a bisection step for all four. A sample takes about 6 trials instead of about 20.
 - The trial runs to its fixed end at 58.4 ns. The `stop when` on one comparator's ready no longer fits four searches.
 - The three added input networks follow the comparators in the deck. Each mismatch sample then draws the same values for the same devices as the old deck, and the first four samples gave the same thresholds to the bit.
-- The 30 samples took 9.5 CPU-minutes alone with two jobs, and 11.6 minutes of wall time in all in the sign-off run of 16fec16, with the same four sigmas as before to three digits but one (-Vref/4: 4.68 in place of 4.64 mV).
+- The 30 samples took 9.5 CPU-minutes alone with two jobs, and 11.6 minutes of wall time in all in the sign-off run of 16fec16. Three of the four sigmas read as before; the -Vref/4 one reads 4.68 in place of 4.64 mV.
