@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.stage_ramp import COLUMNS, evaluate, logic
-from measure.transfer import decode, ideal_residue, read_records
+from measure.transfer import decode_all, ideal_residue, read_records
 
 THRESHOLDS = (-0.375, -0.125, 0.125, 0.375)
 
@@ -21,8 +21,8 @@ THRESHOLDS = (-0.375, -0.125, 0.125, 0.375)
 def ideal_curve(pn, vref=0.5):
     vin = np.linspace(-vref, vref, 2001)
     bits = np.array([[int(value > threshold) for threshold in THRESHOLDS] for value in vin])
-    codes = np.array([decode(row) for row in bits])
-    return vin, ideal_residue(vin, codes[:, 0], codes[:, 1], pn, 1 / 8, vref)
+    dac, shift = decode_all(bits)
+    return vin, ideal_residue(vin, dac, shift, pn, 1 / 8, vref)
 
 
 def main():

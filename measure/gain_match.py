@@ -2,16 +2,14 @@
 
 import numpy as np
 
-from measure.transfer import MeasurementError, decode, fitted_gain, ideal_residue
+from measure.transfer import MeasurementError, decode_all, fitted_gain, ideal_residue
 
 PN_FRACTION = 256 / 2048
 
 
 def stage_gain(vin, thermometers, pn, residue, vref):
     """Least-squares gain of the residues against the ideal shifted transfer, with each conversion's own decisions."""
-    codes = [decode(bits) for bits in thermometers]
-    dac = np.array([code[0] for code in codes])
-    shift = np.array([code[1] for code in codes])
+    dac, shift = decode_all(thermometers)
     ideal = ideal_residue(vin, dac, shift, pn, PN_FRACTION, vref)
     return fitted_gain(residue, ideal)
 

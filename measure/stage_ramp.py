@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.transfer import MeasurementError, code_error_lsb, decode, ideal_residue, read_records, residue_error_mv, run_post, working
+from measure.transfer import MeasurementError, code_error_lsb, decode_all, ideal_residue, read_records, residue_error_mv, run_post, working
 
 COLUMNS = ("conversion", "vin", "residue", "reference", "t0", "t1", "t2", "t3", "pn", "output_cm", "summing_cm")
 FAILED = 999
@@ -27,9 +27,7 @@ def logic(levels, vdd):
 def decisions(records, vdd):
     """D, S and P (+-1) of each conversion from its recorded t0..t3 and pn levels."""
     bits = [logic(records[name], vdd) for name in ("t0", "t1", "t2", "t3")]
-    codes = [decode(column) for column in zip(*bits)]
-    dac = np.array([code[0] for code in codes])
-    shift = np.array([code[1] for code in codes])
+    dac, shift = decode_all(zip(*bits))
     return dac, shift, 2 * logic(records["pn"], vdd) - 1
 
 

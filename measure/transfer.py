@@ -27,6 +27,12 @@ def decode(thermometer):
     return dac, shift
 
 
+def decode_all(thermometers):
+    """Arrays of D and S, one entry for each row of t0..t3."""
+    codes = [decode(bits) for bits in thermometers]
+    return np.array([code[0] for code in codes]), np.array([code[1] for code in codes])
+
+
 def ideal_residue(vin, dac, shift, pn, pn_fraction, vref=VREF):
     """Vres = 2 Vi - (D + S) Vref + P Vref pn_fraction, all differential."""
     return 2 * np.asarray(vin) - (np.asarray(dac) + np.asarray(shift)) * vref + np.asarray(pn) * pn_fraction * vref
