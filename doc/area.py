@@ -64,18 +64,15 @@ def device_area_um2(fields, standard_cells):
     return None
 
 
-def block_area_um2(name, standard_cells, blocks):
-    """Device area of one block, with the blocks it instantiates counted at their own area."""
+def block_area_um2(name, standard_cells, skipped=()):
+    """Device area of one block, leaving out the instances of the blocks named in skipped."""
     total = 0.0
     for line in statements(ROOT / "cells" / f"{name}.spice"):
         fields = line.split()
         if not fields[0].lower().startswith("x"):
             continue
         names = [field for field in fields if "=" not in field]
-        if names[-1] == "cparasitic":
-            continue
-        if names[-1] in blocks:
-            total += block_area_um2(names[-1], standard_cells, blocks)
+        if names[-1] == "cparasitic" or names[-1] in skipped:
             continue
         area = device_area_um2(fields, standard_cells)
         if area is None:
@@ -97,15 +94,10 @@ def main():
     for name in blocks:
         if name in ("stage", "mdac_core", "ota"):
             continue
-        devices = block_area_um2(name, standard_cells, [])
+        devices = block_area_um2(name, standard_cells)
         count = instances.get(name, 0)
         print(f"| {name} | {count} | {devices:.0f} | {count * devices / UTILISATION:.0f} |")
-    glue = 0.0
-    for line in statements(ROOT / "cells" / "stage.spice"):
-        fields = line.split()
-        names = [field for field in fields if "=" not in field]
-        if fields[0].lower().startswith("x") and names[-1] in ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd"):
-            glue += device_area_um2(fields, standard_cells)
+    glue = block_area_um2("stage", standard_cells, skipped=blocks)
     print(f"| stage switches and decoupling | 1 | {glue:.0f} | {glue / UTILISATION:.0f} |")
 
 
