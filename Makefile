@@ -66,10 +66,8 @@ PLOT_TITLE ?= model, parameters of the sign-off run at typ, seed 1
 model-plots: model-binary
 	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
 	mkdir -p build/plots
-	build/model/record +parameters=$(PARAMETERS) +seed=1 +gain_error=-0.01 +conversions=8388608 \
-		+bin=1637 +record=16384 +amplitude_dbfs=-0.5 +out=build/plots/dout.txt \
-		+summary=build/plots/summary.txt +trace=build/plots/trace.txt > build/plots/record.log
-	python3 doc/plot_model.py build/plots --bin 1637 --title "$(PLOT_TITLE)"
+	python3 model/bench.py --record build/plots --parameters $(PARAMETERS) --seed 1 --trace
+	python3 doc/plot_model.py build/plots --title "$(PLOT_TITLE)"
 
 # SIGN-OFF
 signoff: extract

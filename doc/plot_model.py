@@ -13,7 +13,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.gcal import read_summary
-from measure.spectrum import power_spectrum, read_codes, tone_figures
+from measure.spectrum import coherent_bin, power_spectrum, read_codes, tone_figures
+from model.bench import RECORD, TONE_FRACTION
 
 
 def spectrum_plot(codes, tone_bin, title, path):
@@ -51,14 +52,13 @@ def gcal_plot(trace, true_gain, title, path):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="holding dout.txt, summary.txt and trace.txt of one record")
-    parser.add_argument("--bin", type=int, required=True)
+    parser.add_argument("folder", help="holding record.txt, summary.txt and trace.txt of one record")
     parser.add_argument("--title", required=True, help="the run that made the record")
     parser.add_argument("--spectrum", default="doc/model_spectrum.png")
     parser.add_argument("--gcal", default="doc/model_gcal.png")
     args = parser.parse_args()
     folder = Path(args.folder)
-    spectrum_plot(read_codes(folder / "dout.txt"), args.bin, args.title, args.spectrum)
+    spectrum_plot(read_codes(folder / "record.txt"), coherent_bin(RECORD, TONE_FRACTION), args.title, args.spectrum)
     gcal_plot(folder / "trace.txt", read_summary(folder / "summary.txt")["true_gain"], args.title, args.gcal)
 
 

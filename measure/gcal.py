@@ -6,33 +6,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.transfer import MeasurementError
+from measure.transfer import MeasurementError, read_values
 
 SUMMARY_NAMES = ("gcal", "true_gain", "conversions")
 
 
 def read_summary(path):
     """The gcal, true_gain and conversions lines of one summary, each present exactly once."""
-    try:
-        lines = [line.split() for line in open(path) if line.strip()]
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
-    summary = {}
-    for number, fields in enumerate(lines, start=1):
-        if len(fields) != 2:
-            raise MeasurementError(f"{path} line {number} is not a name and a value")
-        name, text = fields
-        if name in summary:
-            raise MeasurementError(f"{path} repeats {name}")
-        try:
-            summary[name] = float(text)
-        except ValueError as error:
-            raise MeasurementError(f"{path} line {number} has no number: {text}") from error
-        if not math.isfinite(summary[name]):
-            raise MeasurementError(f"{path} line {number} is not finite: {text}")
-    missing = [name for name in SUMMARY_NAMES if name not in summary]
-    if missing:
-        raise MeasurementError(f"{path} lacks {', '.join(missing)}")
+    summary = read_values(path, SUMMARY_NAMES)
     if summary["true_gain"] <= 0 or summary["gcal"] <= 0 or summary["conversions"] < 1:
         raise MeasurementError(f"{path} holds a gain or count out of range")
     return summary

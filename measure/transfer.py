@@ -147,6 +147,31 @@ def read_records(path, columns):
     return {name: np.array([row[index] for row in rows]) for index, name in enumerate(columns)}
 
 
+def read_values(path, names):
+    """A file of `name value` lines: every value finite, no name twice, and every one of names present."""
+    try:
+        lines = [line.split() for line in open(path) if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    values = {}
+    for number, fields in enumerate(lines, start=1):
+        if len(fields) != 2:
+            raise MeasurementError(f"{path} line {number} is not a name and a value")
+        name, text = fields
+        if name in values:
+            raise MeasurementError(f"{path} repeats {name}")
+        try:
+            values[name] = float(text)
+        except ValueError as error:
+            raise MeasurementError(f"{path} line {number} has no number: {text}") from error
+        if not math.isfinite(values[name]):
+            raise MeasurementError(f"{path} line {number} is not finite: {text}")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"{path} lacks {', '.join(missing)}")
+    return values
+
+
 # POST SCRIPTS
 def run_post(bench, compute):
     """Print the figures of compute(folder, vdd) for a bench run, or exit non-zero with the reason."""

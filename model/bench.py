@@ -15,7 +15,7 @@ from measure.gain_match import gain_match_pct
 from measure.gcal import gcal_error_pct, read_summary
 from measure.spectrum import SpectrumError, coherent_bin, read_codes, tone_figures
 from measure.stage_ramp import logic
-from measure.transfer import MeasurementError, read_records, working
+from measure.transfer import MeasurementError, read_records, read_values, working
 
 BINARY = ROOT / "build" / "model" / "record"
 CONVERSIONS = 2**23
@@ -46,13 +46,7 @@ def parameters(folder, mismatch):
         result = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise BenchError(f"the parameter runs failed, see {folder / 'parameters.log'}")
-    values = {}
-    for number, line in enumerate((folder / "parameters.txt").read_text().splitlines(), start=1):
-        fields = line.split()
-        if len(fields) != 2:
-            raise BenchError(f"parameters.txt:{number} is not 'name value': {line!r}")
-        values[fields[0]] = float(fields[1])
-    return values
+    return read_values(folder / "parameters.txt", ("vref", "noise_input_rms"))
 
 
 def build():
@@ -95,14 +89,15 @@ def model_conversions(folder, transistor):
 
 
 # LONG RECORD
-def record(folder, seed):
+def record(folder, seed, parameters=None, trace=False):
+    """The tone record in folder: the last words in record.txt, g_cal in summary.txt, and on request its trace."""
     tone_bin = coherent_bin(RECORD, TONE_FRACTION)
     out = folder / "record.txt"
     summary = folder / "summary.txt"
     run(
         [
             str(BINARY),
-            f"+parameters={folder / 'parameters.txt'}",
+            f"+parameters={parameters or folder / 'parameters.txt'}",
             f"+seed={seed}",
             f"+gain_error={GAIN_ERROR}",
             f"+conversions={CONVERSIONS}",
@@ -111,7 +106,7 @@ def record(folder, seed):
             f"+amplitude_dbfs={AMPLITUDE_DBFS}",
             f"+out={out}",
             f"+summary={summary}",
-        ],
+        ] + ([f"+trace={folder / 'trace.txt'}"] if trace else []),
         folder,
         "record.log",
     )
@@ -123,10 +118,30 @@ def record(folder, seed):
     return figures
 
 
+def record_only(args):
+    """The tone record alone, outside signoff, from a given parameter file."""
+    folder = Path(args.record).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        build()
+        figures = record(folder, args.seed, Path(args.parameters).resolve(), args.trace)
+    except (BenchError, MeasurementError, SpectrumError, OSError, ValueError) as error:
+        sys.exit(f"model: {error}")
+    for name in ("sndr_db", "sfdr_db", "gcal_error_pct"):
+        print(f"{name} = {figures[name]:.4f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--mismatch", action="store_true", help="capacitors of this mismatch sample, record only")
+    parser.add_argument("--record", metavar="FOLDER", help="only the tone record, into FOLDER, from --parameters")
+    parser.add_argument("--parameters", default="tests/cases/model_parameters_nominal.txt")
+    parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--trace", action="store_true", help="with --record, g_cal over the record in trace.txt")
     args = parser.parse_args()
+    if args.record:
+        record_only(args)
+        return
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# g_cal after 2^23 conversions of a -0.5 dBFS tone near 1 MHz with the stage gain 1% low,
-# for seeds 1 to SEEDS (default 1), two records at a time.
+# g_cal after the model bench's tone record (2^23 conversions, -0.5 dBFS near 1 MHz, stage gain
+# 1% low), for seeds 1 to SEEDS (default 1), two records at a time.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -13,10 +13,8 @@ mkdir -p "$work"
 run_seed() {
     local folder=$work/seed_$1
     mkdir -p "$folder"
-    build/model/record +parameters="$parameters" +seed="$1" +gain_error=-0.01 \
-        +conversions=8388608 +bin=1637 +record=16384 +amplitude_dbfs=-0.5 \
-        +out="$folder/dout.txt" +summary="$folder/summary.txt" > "$folder/record.log" 2>&1 \
-        || { tail -n 20 "$folder/record.log" >&2; echo "gcal: record of seed $1 failed" >&2; return 1; }
+    python3 model/bench.py --record "$folder" --parameters "$parameters" --seed "$1" > "$folder/figures.log" 2>&1 \
+        || { tail -n 20 "$folder/figures.log" >&2; echo "gcal: record of seed $1 failed" >&2; return 1; }
 }
 export -f run_seed
 export work parameters
