@@ -25,7 +25,7 @@ Vref is 0.5 V (1 Vpp differential), VCM 0.6 V, the supply 1.08 to 1.32 V and the
 
 ## Results
 
-The rows below are the specification's, with the worst case over the corners or mismatch samples. They come from one whole `.ci/run` in a fresh clone of commit 16fec16 (23 min 16 s on 8 cores, 146 CPU-minutes of user time). That run ended SIGNOFF PASS for `signoff/mdac_core.toml` and SIGNOFF OPEN for `signoff/stage.toml`, whose open rows are the two bootstrap_stress rows. The MDAC core is drawn, and every stage bench runs on the netlist that Magic extracts from its layout with the rest of the stage on its schematic (signoff prints such mixed runs as "on the schematic"). The model rows come from the real-number model with its parameters measured on those transistors at the same corner. The datasheet (`doc/datasheet.md`) has every figure with its margin, the model's figures at each corner, the noise estimate, the area and the plots.
+The rows below are the specification's, with the worst case over the corners or mismatch samples. They come from one whole `.ci/run` in a fresh clone of commit 16fec16 (23 min 16 s on 8 cores, 146 CPU-minutes of user time). That run ended SIGNOFF PASS for `signoff/mdac_core.toml` and SIGNOFF OPEN for `signoff/stage.toml`, whose open rows are the two bootstrap_stress rows. A second whole run, on 8340921, whose sources differ only by the merging of repeated code in the measurement and model scripts, printed the same figures to every digit (23 min 52 s, 156 CPU-minutes). The MDAC core is drawn, and every stage bench runs on the netlist that Magic extracts from its layout with the rest of the stage on its schematic (signoff prints such mixed runs as "on the schematic"). The model rows come from the real-number model with its parameters measured on those transistors at the same corner. The datasheet (`doc/datasheet.md`) has every figure with its margin, the model's figures at each corner, the noise estimate, the area and the plots.
 
 | row | limit | worst figure | where | source | bench |
 |---|---|---|---|---|---|
