@@ -9,15 +9,39 @@ package model_parameters;
         return character == " " || character == "\t" || character == "\n" || character == "\r";
     endfunction
 
+    function automatic bit is_digit(byte character);
+        return character >= "0" && character <= "9";
+    endfunction
+
+    // A decimal number with an optional sign, point and exponent, and nothing after it.
     function automatic bit is_number(string text);
-        byte character;
-        if (text.len() == 0) return 0;
-        for (int i = 0; i < text.len(); i++) begin
-            character = text.getc(i);
-            if (!((character >= "0" && character <= "9") || character == "." || character == "-"
-                  || character == "+" || character == "e" || character == "E")) return 0;
+        int i, digits;
+        i = 0;
+        digits = 0;
+        if (i < text.len() && (text.getc(i) == "+" || text.getc(i) == "-")) i++;
+        while (i < text.len() && is_digit(text.getc(i))) begin
+            i++;
+            digits++;
         end
-        return 1;
+        if (i < text.len() && text.getc(i) == ".") begin
+            i++;
+            while (i < text.len() && is_digit(text.getc(i))) begin
+                i++;
+                digits++;
+            end
+        end
+        if (digits == 0) return 0;
+        if (i < text.len() && (text.getc(i) == "e" || text.getc(i) == "E")) begin
+            i++;
+            if (i < text.len() && (text.getc(i) == "+" || text.getc(i) == "-")) i++;
+            digits = 0;
+            while (i < text.len() && is_digit(text.getc(i))) begin
+                i++;
+                digits++;
+            end
+            if (digits == 0) return 0;
+        end
+        return i == text.len();
     endfunction
 
     // Every line holds one name and one value in SI units. Blank lines and lines starting

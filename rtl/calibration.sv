@@ -183,14 +183,16 @@ module calibration #(
     logic [5:0] spread_log;
     logic [2:0] weight_shift;
 
+    // The bit scans use the conditional operator, not if, so an unknown bit reaches the outputs in
+    // simulation instead of reading as 0.
     always_comb begin
         spread_msb = '0;
-        for (int i = 0; i < 14; i++) if (spread[i]) spread_msb = 4'(i);
+        for (int i = 0; i < 14; i++) spread_msb = spread[i] ? 4'(i) : spread_msb;
     end
 
     always_comb begin
         spread_log = {1'b0, spread_msb, 1'b0};
-        for (int i = 1; i < 14; i++) if (spread_msb == 4'(i) && spread[i - 1]) spread_log = spread_log + 6'd1;
+        for (int i = 1; i < 14; i++) spread_log = spread_msb == 4'(i) && spread[i - 1] ? spread_log + 6'd1 : spread_log;
     end
 
     always_comb begin
@@ -208,7 +210,7 @@ module calibration #(
 
     always_comb begin
         step_msb = '0;
-        for (int i = 0; i < STEP_BITS; i++) if (step_count[i]) step_msb = 5'(i);
+        for (int i = 0; i < STEP_BITS; i++) step_msb = step_count[i] ? 5'(i) : step_msb;
     end
 
     assign restart = current.wide != last_wide;

@@ -318,6 +318,32 @@ module cal_bench;
         run(1 << 14);
         check_words("after_reset", 1.5);
 
+        // GAIN LIMITS
+        // A stage gain 40% low asks for g_cal = 1.67 and one 40% high for 0.71, both beyond the
+        // limits. g_cal must reach 1.25 or 0.75 within 2^21 conversions and never pass it, though
+        // single updates may step back from it. Above unit gain the 1/n step converges slowly, so
+        // the high side needs the whole run.
+        for (int side = 0; side < 2; side++) begin
+            string name;
+            real limit, distance_max;
+            int beyond;
+            name = side == 0 ? "gain_low_40pct" : "gain_high_40pct";
+            limit = side == 0 ? 1.25 : 0.75;
+            stage.gain_error = side == 0 ? -0.40 : 0.40;
+            reset_logic();
+            run(1 << 21);
+            beyond = 0;
+            distance_max = 0.0;
+            for (int i = 0; i < 4096; i++) begin
+                run(1);
+                if (side == 0 ? gain_value() > limit : gain_value() < limit) beyond++;
+                if (side == 0 ? limit - gain_value() > distance_max : gain_value() - limit > distance_max)
+                    distance_max = side == 0 ? limit - gain_value() : gain_value() - limit;
+            end
+            check({name, "_conversions_beyond_limit"}, real'(beyond), 0.0, 0.0);
+            check({name, "_distance_max_pct"}, distance_max * 100.0, 0.0, 0.1);
+        end
+
         $display("failures = %0d", failures);
         $finish;
     end

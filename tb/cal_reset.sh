@@ -26,4 +26,13 @@ if [ -z "$figure" ] || [ -z "$samples" ] || [ "$samples" -lt 400 ]; then
     echo "cal_reset: the test did not finish its samples" >&2
     exit 1
 fi
+registers=$(grep -E '^unknown_register_bits = [0-9]+$' "$work/cal_reset.log" | awk '{print $3}' || true)
+if [ -z "$registers" ]; then
+    echo "cal_reset: the test did not report the registers" >&2
+    exit 1
+fi
 echo "$figure"
+if [ "$registers" -ne 0 ]; then
+    echo "cal_reset: $registers register bits were unknown after reset" >&2
+    exit 1
+fi

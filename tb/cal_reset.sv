@@ -26,7 +26,34 @@ module cal_reset;
         logic [39:0] outputs;
         outputs = {pn, pn_en, pn_wide, overrange, dout, g_cal};
         for (int i = 0; i < 40; i++) if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown_seen[i] = 1'b1;
+        sample_registers();
         samples++;
+    endtask
+
+    // UNKNOWN REGISTER BITS
+    // Every register is read inside the design as well, because a register without reset can hide
+    // behind logic that masks it at the outputs.
+    logic [63:0] register_unknown_seen [40];
+
+    initial for (int key = 0; key < 40; key++) register_unknown_seen[key] = '0;
+
+    task automatic note_register(int key, logic [63:0] value);
+        for (int i = 0; i < 64; i++) if (value[i] === 1'bx || value[i] === 1'bz) register_unknown_seen[key][i] = 1'b1;
+    endtask
+
+    task automatic sample_registers();
+        note_register(0, 64'(dut.enable_sync));
+        note_register(1, 64'(dut.wide_sync));
+        note_register(2, 64'(dut.lfsr));
+        note_register(3, 64'({dut.pn_en, dut.pn_wide, dut.overrange, dut.last_wide}));
+        note_register(4, 64'(dut.dout));
+        note_register(5, 64'(dut.gain));
+        note_register(6, 64'(dut.step_count));
+        for (int i = 0; i < 3; i++) note_register(10 + i, 64'(dut.delay[i]));
+        for (int i = 0; i < 5; i++) begin
+            note_register(20 + i, 64'(dut.mean_sum[i]));
+            note_register(30 + i, 64'(dut.spread_sum[i]));
+        end
     endtask
 
     // INPUTS
@@ -93,6 +120,9 @@ module cal_reset;
         for (int i = 0; i < 40; i++) if (unknown_seen[i]) unknown++;
         $display("samples = %0d", samples);
         $display("unknown_outputs = %0d", unknown);
+        unknown = 0;
+        for (int key = 0; key < 40; key++) unknown += $countones(register_unknown_seen[key]);
+        $display("unknown_register_bits = %0d", unknown);
         $finish;
     end
 
