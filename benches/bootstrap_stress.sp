@@ -21,8 +21,8 @@ rinput_p source_p vin_p 100
 rinput_n source_n vin_n 100
 
 * SWITCHES UNDER TEST
-xboot_p vin_p outs_p outf_p phi1 phi1_b vdd 0 bootstrap
-xboot_n vin_n outs_n outf_n phi1 phi1_b vdd 0 bootstrap
+xboot_p vin_p outs_p outf_p boot_p_plate0 boot_p_plate1 boot_p_plate2 boot_p_plate3 phi1 phi1_b vdd 0 bootstrap
+xboot_n vin_n outs_n outf_n boot_n_plate0 boot_n_plate1 boot_n_plate2 boot_n_plate3 phi1 phi1_b vdd 0 bootstrap
 
 * CS AND CF
 vsumming summing_source 0 0.3
@@ -44,15 +44,15 @@ xw_probe_phi1 probe_phi1 0 cparasitic c=10f
 xw_probe_phi1_b probe_phi1_b 0 cparasitic c=10f
 vprobe_low probe_low_source 0 0.35
 rprobe_low probe_low_source probe_low_in 100
-xprobe_low probe_low_in probe_low_outs probe_low_outf probe_phi1 probe_phi1_b vdd 0 bootstrap
+xprobe_low probe_low_in probe_low_outs probe_low_outf probe_low_plate0 probe_low_plate1 probe_low_plate2 probe_low_plate3 probe_phi1 probe_phi1_b vdd 0 bootstrap
 vreturn_low return_low 0 0.6
 vprobe_mid probe_mid_source 0 0.6
 rprobe_mid probe_mid_source probe_mid_in 100
-xprobe_mid probe_mid_in probe_mid_outs probe_mid_outf probe_phi1 probe_phi1_b vdd 0 bootstrap
+xprobe_mid probe_mid_in probe_mid_outs probe_mid_outf probe_mid_plate0 probe_mid_plate1 probe_mid_plate2 probe_mid_plate3 probe_phi1 probe_phi1_b vdd 0 bootstrap
 vreturn_mid return_mid 0 0.35
 vprobe_high probe_high_source 0 0.85
 rprobe_high probe_high_source probe_high_in 100
-xprobe_high probe_high_in probe_high_outs probe_high_outf probe_phi1 probe_phi1_b vdd 0 bootstrap
+xprobe_high probe_high_in probe_high_outs probe_high_outf probe_high_plate0 probe_high_plate1 probe_high_plate2 probe_high_plate3 probe_phi1 probe_phi1_b vdd 0 bootstrap
 vreturn_high return_high 0 0.6
 rload_low_s probe_low_outs return_low 5k
 rload_low_f probe_low_outf return_low 5k

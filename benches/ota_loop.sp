@@ -47,8 +47,8 @@ vinput_p input_p_source 0 {vcm}
 rinput_p input_p_source input_p 100
 vinput_n input_n_source 0 {vcm}
 rinput_n input_n_source input_n 100
-xinput_p input_p cs_p cf_p phi1 phi1_b vdd 0 bootstrap
-xinput_n input_n cs_n cf_n phi1 phi1_b vdd 0 bootstrap
+xinput_p input_p cs_p cf_p input_p_plate0 input_p_plate1 input_p_plate2 input_p_plate3 phi1 phi1_b vdd 0 bootstrap
+xinput_n input_n cs_n cf_n input_n_plate0 input_n_plate1 input_n_plate2 input_n_plate3 phi1 phi1_b vdd 0 bootstrap
 
 * SUB-DAC AT MID CODE
 * D = S = 0 and the PN units at vcm, each plate through 300 Ohm for its DAC switch.
@@ -63,8 +63,8 @@ rpnw_n pnw_n vcm 300
 
 * NEXT STAGE
 * Half-scaled second stage: 0.25 pF on each sampling plate, tracking through its bootstrap while phi2e is high.
-xnext_p outp next_s_p next_f_p phi2e phi2e_b vdd 0 bootstrap
-xnext_n outn next_s_n next_f_n phi2e phi2e_b vdd 0 bootstrap
+xnext_p outp next_s_p next_f_p next_p_plate0 next_p_plate1 next_p_plate2 next_p_plate3 phi2e phi2e_b vdd 0 bootstrap
+xnext_n outn next_s_n next_f_n next_n_plate0 next_n_plate1 next_n_plate2 next_n_plate3 phi2e phi2e_b vdd 0 bootstrap
 xnext_cs_p vcmi next_s_p cap_cmim w=12.85u l=12.85u
 xnext_cf_p vcmi next_f_p cap_cmim w=12.85u l=12.85u
 xnext_cs_n vcmi next_s_n cap_cmim w=12.85u l=12.85u
@@ -84,7 +84,7 @@ vprobe_clock probe_clock_source 0 dc 0 pulse(0 {vdd} 20n 100p 100p 30n 100n)
 rprobe_clock probe_clock_source probe_clock 100
 vprobe_clock_b probe_clock_b_source 0 dc {vdd} pulse({vdd} 0 20n 100p 100p 30n 100n)
 rprobe_clock_b probe_clock_b_source probe_clock_b 100
-xprobe probe_input probe_s probe_f probe_clock probe_clock_b vdd 0 bootstrap
+xprobe probe_input probe_s probe_f probe_plate0 probe_plate1 probe_plate2 probe_plate3 probe_clock probe_clock_b vdd 0 bootstrap
 xprobe_cs probe_top probe_s cap_cmim w=12.85u l=12.85u
 xprobe_cf probe_top probe_f cap_cmim w=12.85u l=12.85u
 rprobe_top probe_top vcmi 100

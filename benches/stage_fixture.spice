@@ -54,8 +54,8 @@ xt3_load t3 0 cparasitic c=3f
 * NEXT STAGE
 * Half-scaled second stage: 0.25 pF on each of its two sampling plates a side, tracking while phi2e is high.
 xnext_phase phi2e_b phi2e vdd_bench 0 sg13g2_inv_1
-xnext_p voutp next_s_p next_f_p phi2e phi2e_b vdd_bench 0 bootstrap
-xnext_n voutn next_s_n next_f_n phi2e phi2e_b vdd_bench 0 bootstrap
+xnext_p voutp next_s_p next_f_p next_p_plate0 next_p_plate1 next_p_plate2 next_p_plate3 phi2e phi2e_b vdd_bench 0 bootstrap
+xnext_n voutn next_s_n next_f_n next_n_plate0 next_n_plate1 next_n_plate2 next_n_plate3 phi2e phi2e_b vdd_bench 0 bootstrap
 xnext_cs_p next_top_p next_s_p cap_cmim w=12.8u l=12.8u
 xnext_cf_p next_top_p next_f_p cap_cmim w=12.8u l=12.8u
 xnext_cs_n next_top_n next_s_n cap_cmim w=12.8u l=12.8u

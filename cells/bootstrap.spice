@@ -1,10 +1,18 @@
-.subckt bootstrap vin outs outf phi1 phi1_b vdd vss
+.subckt bootstrap vin outs outf plate0 plate1 plate2 plate3 phi1 phi1_b vdd vss
 
 * SAMPLING SWITCHES
 * Every device that passes the input has L 0.3 um or more. When the gate falls below vin + Vt the channel is no longer inverted
 * and the gate-bulk voltage is vin + Vt, so the lower threshold of the longer channel keeps it under 1.32 V at vin = 0.9 V.
 xmn_sample vin gate outs vss sg13_lv_nmos w=10u l=0.32u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; VGS 0.41 V at L 0.3 um against 0.52 V at L 0.13 um, gm/ID 18 (mos_slow_cold), about 170 ohm at 0.85 V
 xmn_feedback vin gate outf vss sg13_lv_nmos w=10u l=0.32u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; same as xmn_sample, so Cs and Cf track alike
+
+* COMPARATOR PLATE SWITCHES
+* The four comparator plates of this side track through the same boosted gate, so they follow the input as fast as
+* Cs and Cf do at every level. Their gates take about 60 fF from the boost.
+xmn_plate0 vin gate plate0 vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.5 to 0.7 kohm at slow_cold with 0.84 V of drive, 0.15 ns into the 0.21 pF plate
+xmn_plate1 vin gate plate1 vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmn_plate2 vin gate plate2 vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmn_plate3 vin gate plate3 vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * BOOST CAPACITOR
 xc_boost top bottom cap_cmim w=21.6u l=21.6u ; 0.7 pF, boost 0.84 to 0.88 of vdd over the corners

@@ -1,4 +1,4 @@
-.subckt comparator vinp vinn tapp tapn vcm phi1 phi1_b phi2 phi2_b strobe clear out out_b ready vdd vss
+.subckt comparator plate_p plate_n tapp tapn vcm phi2 phi2_b strobe clear out out_b ready vdd vss
 
 * THRESHOLD CAPACITORS
 * Top plates carry the StrongARM gates, bottom plates the switched side.
@@ -20,12 +20,6 @@ xtap_pn plate_p sample tapp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p
 xtap_pp plate_p sample_b tapp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xtap_nn plate_n sample tapn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtap_np plate_n sample_b tapn vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* PLATES TO THE INPUT
-xtrack_pn plate_p phi1 vinp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 13 kohm at vcm (mos_ss), 3 ns with the 0.22 pF plate
-xtrack_pp plate_p phi1_b vinp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtrack_nn plate_n phi1 vinn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtrack_np plate_n phi1_b vinn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * STRONGARM
 xinput_p drain_p gate_p tail vss sg13_lv_nmos w=8u l=0.3u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 2.5 mV Pelgrom sigma a device, gm/ID 10 at L 0.3 um (mos_typ)

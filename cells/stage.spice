@@ -11,8 +11,8 @@ xclockgen clk phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e strobe clear vdd vss c
 xbias iota vcmi vcm vdd vss bias
 
 * INPUT SAMPLING
-xsample_p vinp cs_p cf_p phi1 phi1_b vdd vss bootstrap
-xsample_n vinn cs_n cf_n phi1 phi1_b vdd vss bootstrap
+xsample_p vinp cs_p cf_p plate0_p plate1_p plate2_p plate3_p phi1 phi1_b vdd vss bootstrap
+xsample_n vinn cs_n cf_n plate0_n plate1_n plate2_n plate3_n phi1 phi1_b vdd vss bootstrap
 
 * MDAC CORE
 xcore voutp voutn sump sumn cs_p cs_n cf_p cf_n csh_p csh_n pn_p pn_n pnw_p pnw_n vcmi vcm iota
@@ -20,10 +20,10 @@ xcore voutp voutn sump sumn cs_p cs_n cf_p cf_n csh_p csh_n pn_p pn_n pnw_p pnw_
 
 * COMPARATORS
 xladder vrefp vrefn tap_p3 tap_p1 tap_m1 tap_m3 vss ladder
-xcompare0 vinp vinn tap_m3 tap_p3 vcm phi1 phi1_b phi2 phi2_b strobe clear t0 t0_b ready0 vdd vss comparator
-xcompare1 vinp vinn tap_m1 tap_p1 vcm phi1 phi1_b phi2 phi2_b strobe clear t1 t1_b ready1 vdd vss comparator
-xcompare2 vinp vinn tap_p1 tap_m1 vcm phi1 phi1_b phi2 phi2_b strobe clear t2 t2_b ready2 vdd vss comparator
-xcompare3 vinp vinn tap_p3 tap_m3 vcm phi1 phi1_b phi2 phi2_b strobe clear t3 t3_b ready3 vdd vss comparator
+xcompare0 plate0_p plate0_n tap_m3 tap_p3 vcm phi2 phi2_b strobe clear t0 t0_b ready0 vdd vss comparator
+xcompare1 plate1_p plate1_n tap_m1 tap_p1 vcm phi2 phi2_b strobe clear t1 t1_b ready1 vdd vss comparator
+xcompare2 plate2_p plate2_n tap_p1 tap_m1 vcm phi2 phi2_b strobe clear t2 t2_b ready2 vdd vss comparator
+xcompare3 plate3_p plate3_n tap_p3 tap_m3 vcm phi2 phi2_b strobe clear t3 t3_b ready3 vdd vss comparator
 
 * DECODER
 xdecoder t0 t1 t2 t3 t0_b t1_b t2_b t3_b phi2 phi1e phi1e_b pn pn_en pn_wide
@@ -91,8 +91,16 @@ xwide_mid_nn pnw_n wide_mid vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0
 xwide_mid_np pnw_n wide_mid_b vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * WIRE LOADS
-xw_vinp vinp vss cparasitic c=30f ; input pin to two bootstraps and four comparators, about 200 um
+xw_vinp vinp vss cparasitic c=30f ; input pin to the bootstrap, about 200 um
 xw_vinn vinn vss cparasitic c=30f
+xw_plate0_p plate0_p vss cparasitic c=5f ; input switch to each comparator plate, about 50 um
+xw_plate1_p plate1_p vss cparasitic c=5f
+xw_plate2_p plate2_p vss cparasitic c=5f
+xw_plate3_p plate3_p vss cparasitic c=5f
+xw_plate0_n plate0_n vss cparasitic c=5f
+xw_plate1_n plate1_n vss cparasitic c=5f
+xw_plate2_n plate2_n vss cparasitic c=5f
+xw_plate3_n plate3_n vss cparasitic c=5f
 xw_cs_p cs_p vss cparasitic c=10f
 xw_cs_n cs_n vss cparasitic c=10f
 xw_cf_p cf_p vss cparasitic c=10f

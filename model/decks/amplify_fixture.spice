@@ -39,8 +39,8 @@ xcore voutp voutn sump sumn cs_p cs_n cf_p cf_n csh_p csh_n pn_p pn_n pnw_p pnw_
 vinput input_source 0 {vcm}
 rinput_p input_source vinp 50 noisy=0
 rinput_n input_source vinn 50 noisy=0
-xsample_p vinp cs_p cf_p phi1 phi1_b vdd 0 bootstrap
-xsample_n vinn cs_n cf_n phi1 phi1_b vdd 0 bootstrap
+xsample_p vinp cs_p cf_p sample_p_plate0 sample_p_plate1 sample_p_plate2 sample_p_plate3 phi1 phi1_b vdd 0 bootstrap
+xsample_n vinn cs_n cf_n sample_n_plate0 sample_n_plate1 sample_n_plate2 sample_n_plate3 phi1 phi1_b vdd 0 bootstrap
 
 * SUB-DAC, SHIFT AND PN SWITCHES
 * The stage's own switches and wire loads ($SWITCHES), at D = S = 0 with PN off: every plate on vcm
@@ -77,8 +77,8 @@ rwide_neg_b open_b_source wide_neg_b 100 noisy=0
 
 * NEXT STAGE
 * Half-scaled second stage as in the stage fixture, tracking while phi2e is high.
-xnext_p voutp next_s_p next_f_p phi2e phi2e_b vdd 0 bootstrap
-xnext_n voutn next_s_n next_f_n phi2e phi2e_b vdd 0 bootstrap
+xnext_p voutp next_s_p next_f_p next_p_plate0 next_p_plate1 next_p_plate2 next_p_plate3 phi2e phi2e_b vdd 0 bootstrap
+xnext_n voutn next_s_n next_f_n next_n_plate0 next_n_plate1 next_n_plate2 next_n_plate3 phi2e phi2e_b vdd 0 bootstrap
 xnext_cs_p next_top_p next_s_p cap_cmim w=12.8u l=12.8u
 xnext_cf_p next_top_p next_f_p cap_cmim w=12.8u l=12.8u
 xnext_cs_n next_top_n next_s_n cap_cmim w=12.8u l=12.8u

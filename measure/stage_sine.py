@@ -1,0 +1,142 @@
+"""Peak residue, decision error, residue error and code error of the stage_sine bench."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure.stage_ramp import FAILED, PN_WEIGHT, decisions
+from measure.transfer import (
+    BACKEND_HALF_RANGE,
+    MeasurementError,
+    code_error_lsb,
+    ideal_residue,
+    peak_residue_vref,
+    read_records,
+    run_post,
+    working,
+)
+
+COLUMNS = ("conversion", "vin", "slope", "plate0", "plate1", "plate2", "plate3", "residue", "reference", "t0", "t1", "t2", "t3", "pn", "output_cm", "summing_cm")
+THRESHOLDS = (-0.75, -0.25, 0.25, 0.75)
+FIGURES = ("peak_residue_vref", "decision_error_mv", "tracking_error_mv", "plate_lag_ns", "residue_error_mv", "code_error_lsb",
+           "sampling_delay_ns", "stage_gain")
+
+
+def decision_error(vin, thermometer, vref):
+    """Largest distance (V) by which the input lay beyond a threshold that its comparator decided against.
+
+    thermometer holds one row of t0..t3 for each conversion; the thresholds are in units of each
+    conversion's vref.
+    """
+    vin = np.asarray(vin, dtype=float)
+    bits = np.asarray(thermometer, dtype=int)
+    thresholds = np.outer(np.asarray(vref, dtype=float) * np.ones(vin.size), THRESHOLDS)
+    if bits.shape != thresholds.shape:
+        raise MeasurementError(f"need t0..t3 for each of {vin.size} conversions, got shape {bits.shape}")
+    beyond = vin[:, None] - thresholds
+    against = np.where(bits == 1, -beyond, beyond)
+    return float(max(0.0, np.max(against)))
+
+
+def sine_rate_and_amplitude(vin, slope):
+    """Angular frequency and amplitude of a sine from samples of it and of its slope.
+
+    For a sine, slope^2 = w^2 A^2 - w^2 vin^2, a straight line in vin^2.
+    """
+    vin = np.asarray(vin, dtype=float)
+    slope = np.asarray(slope, dtype=float)
+    if vin.size < 3 or np.ptp(vin ** 2) == 0:
+        raise MeasurementError("the sine needs three or more samples at different levels")
+    rate, intercept = np.polyfit(vin ** 2, slope ** 2, 1)
+    if rate >= 0 or intercept <= 0:
+        raise MeasurementError("the input samples and slopes do not lie on a sine")
+    omega = float(np.sqrt(-rate))
+    return omega, float(np.sqrt(intercept)) / omega
+
+
+def tracking_error(vin, slope, plates, vref):
+    """Decision error that each comparator's tracking would cause at its own threshold, and its lag.
+
+    plates holds, for each comparator, the plate difference it decided on. Each is fitted as
+    vin - lag slope + offset over the conversions. The error at a comparator's threshold is its offset
+    plus its lag times the sine's slope at that threshold. Returns the largest error (V) and the lag
+    (s, positive where the comparator sees an older input than the MDAC) of largest magnitude.
+    """
+    vin = np.asarray(vin, dtype=float)
+    slope = np.asarray(slope, dtype=float)
+    plates = np.asarray(plates, dtype=float)
+    if plates.shape != (4, vin.size):
+        raise MeasurementError(f"need four plate records of {vin.size} conversions, got shape {plates.shape}")
+    omega, amplitude = sine_rate_and_amplitude(vin, slope)
+    basis = np.column_stack([np.ones(vin.size), -slope])
+    if np.linalg.matrix_rank(basis) < 2:
+        raise MeasurementError("the slopes cannot separate lag and offset")
+    errors, lags = [], []
+    for plate, threshold in zip(plates, THRESHOLDS):
+        (offset, lag), *_ = np.linalg.lstsq(basis, plate - vin, rcond=None)
+        level = threshold * float(np.mean(vref))
+        threshold_slope = omega * np.sqrt(max(amplitude ** 2 - level ** 2, 0.0))
+        errors.append(abs(offset) + abs(lag) * threshold_slope)
+        lags.append(lag)
+    return float(max(errors)), float(lags[int(np.argmax(np.abs(lags)))])
+
+
+def fit_gain_and_delay(residue, vin, slope, dac, shift, pn, pn_fraction, vref):
+    """Gain and sampling delay (s) that best map the ideal residue of vin + delay slope onto the measured one.
+
+    The residue is linear in the gain and in gain times delay, so one least-squares solve gives both.
+    """
+    residue = np.asarray(residue, dtype=float)
+    ideal = ideal_residue(vin, dac, shift, pn, pn_fraction, vref)
+    basis = np.column_stack([ideal, 2 * np.asarray(slope, dtype=float)])
+    if residue.size < 3 or basis.shape[0] != residue.size:
+        raise MeasurementError("the fit needs at least three paired residues")
+    if np.linalg.matrix_rank(basis) < 2:
+        raise MeasurementError("the input slopes and ideal residues cannot separate gain and delay")
+    (gain, gain_delay), *_ = np.linalg.lstsq(basis, residue, rcond=None)
+    if gain <= 0:
+        raise MeasurementError(f"the fitted gain is not positive: {gain}")
+    return float(gain), float(gain_delay / gain)
+
+
+def evaluate(records, vdd, pn_weight=PN_WEIGHT):
+    """Figures of a record, all nan off the working state."""
+    if any(np.any(values == FAILED) for values in records.values()):
+        raise MeasurementError("a measurement failed in the deck (value 999)")
+    if not working(records["output_cm"], records["summing_cm"]):
+        return {name: float("nan") for name in FIGURES}
+    dac, shift, pn = decisions(records, vdd)
+    vref = records["reference"]
+    thermometer = np.column_stack([(records[name] > vdd / 2).astype(int) for name in ("t0", "t1", "t2", "t3")])
+    pn_fraction = pn_weight / BACKEND_HALF_RANGE
+    gain, delay = fit_gain_and_delay(records["residue"], records["vin"], records["slope"], dac, shift, pn, pn_fraction, vref)
+    vin_delayed = records["vin"] + delay * records["slope"]
+    ideal = ideal_residue(vin_delayed, dac, shift, pn, pn_fraction, vref)
+    residue_error = np.max(np.abs(records["residue"] / gain - ideal))
+    plates = np.array([records[f"plate{index}"] for index in range(4)])
+    tracking, lag = tracking_error(records["vin"], records["slope"], plates, vref)
+    return {
+        "peak_residue_vref": peak_residue_vref(records["residue"], vref),
+        "decision_error_mv": decision_error(records["vin"], thermometer, vref) * 1e3,
+        "tracking_error_mv": tracking * 1e3,
+        "plate_lag_ns": lag * 1e9,
+        "residue_error_mv": float(residue_error) * 1e3,
+        "code_error_lsb": code_error_lsb(vin_delayed, records["residue"], dac, shift, pn, pn_weight, vref),
+        "sampling_delay_ns": delay * 1e9,
+        "stage_gain": gain,
+    }
+
+
+def compute(folder, vdd):
+    return evaluate(read_records(folder / "conversions.txt", COLUMNS), vdd)
+
+
+def main():
+    run_post("stage_sine", compute)
+
+
+if __name__ == "__main__":
+    main()
