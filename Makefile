@@ -19,6 +19,7 @@ tables:
 
 stimulus:
 	python3 benches/stimulus.py
+	python3 benches/sine_stimulus.py
 
 # LAYOUT
 # The kit's PCells load in the EDA Python, which has the klayout module.
