@@ -60,10 +60,10 @@ def sine_rate_and_amplitude(vin, slope):
 def tracking_error(vin, slope, plates, vref):
     """Decision error that each comparator's tracking would cause at its own threshold, and its lag.
 
-    plates holds, for each comparator, the plate difference it decided on. Each is fitted as
-    vin - lag slope + offset over the conversions. The error at a comparator's threshold is its offset
+    vin is the sample that the MDAC holds and plates holds, for each comparator, the plate difference
+    it decided on. Each is fitted as vin - lag slope + offset over the conversions. The error at a comparator's threshold is its offset
     plus its lag times the sine's slope at that threshold. Returns the largest error (V) and the lag
-    (s, positive where the comparator sees an older input than the MDAC) of largest magnitude.
+    (s, positive where the comparator sees an older input than the MDAC holds) of largest magnitude.
     """
     vin = np.asarray(vin, dtype=float)
     slope = np.asarray(slope, dtype=float)
@@ -103,7 +103,11 @@ def fit_gain_and_delay(residue, vin, slope, dac, shift, pn, pn_fraction, vref):
 
 
 def evaluate(records, vdd, pn_weight=PN_WEIGHT):
-    """Figures of a record, all nan off the working state."""
+    """Figures of a record, all nan off the working state.
+
+    The sample that the MDAC holds is the input at the fitted sampling delay from phi1e. Decisions,
+    tracking and code error are judged against it.
+    """
     if any(np.any(values == FAILED) for values in records.values()):
         raise MeasurementError("a measurement failed in the deck (value 999)")
     if not working(records["output_cm"], records["summing_cm"]):
@@ -113,18 +117,18 @@ def evaluate(records, vdd, pn_weight=PN_WEIGHT):
     thermometer = np.column_stack([(records[name] > vdd / 2).astype(int) for name in ("t0", "t1", "t2", "t3")])
     pn_fraction = pn_weight / BACKEND_HALF_RANGE
     gain, delay = fit_gain_and_delay(records["residue"], records["vin"], records["slope"], dac, shift, pn, pn_fraction, vref)
-    vin_delayed = records["vin"] + delay * records["slope"]
-    ideal = ideal_residue(vin_delayed, dac, shift, pn, pn_fraction, vref)
+    held = records["vin"] + delay * records["slope"]
+    ideal = ideal_residue(held, dac, shift, pn, pn_fraction, vref)
     residue_error = np.max(np.abs(records["residue"] / gain - ideal))
     plates = np.array([records[f"plate{index}"] for index in range(4)])
-    tracking, lag = tracking_error(records["vin"], records["slope"], plates, vref)
+    tracking, lag = tracking_error(held, records["slope"], plates, vref)
     return {
         "peak_residue_vref": peak_residue_vref(records["residue"], vref),
-        "decision_error_mv": decision_error(records["vin"], thermometer, vref) * 1e3,
+        "decision_error_mv": decision_error(held, thermometer, vref) * 1e3,
         "tracking_error_mv": tracking * 1e3,
         "plate_lag_ns": lag * 1e9,
         "residue_error_mv": float(residue_error) * 1e3,
-        "code_error_lsb": code_error_lsb(vin_delayed, records["residue"], dac, shift, pn, pn_weight, vref),
+        "code_error_lsb": code_error_lsb(held, records["residue"], dac, shift, pn, pn_weight, vref),
         "sampling_delay_ns": delay * 1e9,
         "stage_gain": gain,
     }

@@ -97,9 +97,21 @@ def test_evaluate_a_clean_record():
     assert figures["stage_gain"] == pytest.approx(0.998, rel=1e-4)
     assert figures["residue_error_mv"] < 0.01
     assert figures["code_error_lsb"] <= 0.5 + 1e-9
-    # the comparators saw the delayed input, so decisions near a threshold lie against the recorded one
-    assert 0.0 <= figures["decision_error_mv"] < 0.7e-9 * AMPLITUDE * 2 * np.pi * FREQUENCY * 1e3
+    assert figures["decision_error_mv"] == 0.0
     assert figures["peak_residue_vref"] == pytest.approx(np.max(np.abs(sine_record()["residue"])) / VREF)
+
+
+def test_evaluate_judges_the_comparators_against_the_held_sample():
+    # the MDAC holds the input 0.7 ns after phi1e while the plates hold it at phi1e
+    record = sine_record(delay=0.7e-9)
+    for index in range(4):
+        record[f"plate{index}"] = record["vin"].copy()
+    figures = evaluate(record, VDD)
+    assert figures["plate_lag_ns"] == pytest.approx(0.7, abs=0.002)
+    assert figures["tracking_error_mv"] == pytest.approx(0.7e-9 * threshold_slope(0.125) * 1e3, rel=0.01)
+    clean = evaluate(sine_record(delay=0.7e-9), VDD)
+    assert clean["tracking_error_mv"] < 0.01
+    assert clean["decision_error_mv"] == 0.0
 
 
 def test_evaluate_reads_a_residue_error_in_mv():
