@@ -25,7 +25,7 @@ rclock clock_source clk 50
 
 .control
 save v(vinp) v(vinn) v(voutp) v(voutn) v(vrefp) v(vrefn) v(phi2e) v(xstage.phi1e) v(t0) v(t1) v(t2) v(t3) v(pn)
-save v(xstage.sump) v(xstage.sumn) v(vcm_in) v(xstage.strobe)
+save v(xstage.sump) v(xstage.sumn) v(vcm_in) v(xstage.strobe) v(xstage.phi1) v(xstage.phi2)
 save v(xstage.plate0_p) v(xstage.plate0_n) v(xstage.plate1_p) v(xstage.plate1_n)
 save v(xstage.plate2_p) v(xstage.plate2_n) v(xstage.plate3_p) v(xstage.plate3_n)
 let stop_time = conversions * 100n + 2n
@@ -43,10 +43,12 @@ let plate3 = v(xstage.plate3_p) - v(xstage.plate3_n)
 
 * CONVERSIONS
 * The input and its slope are read where phi1e falls, the MDAC's sampling instant, and each
-* comparator's plates where the strobe rises, as what that comparator decides on. A failed meas keeps
-* the old value, so every figure starts at 999 and the post script refuses that value.
+* comparator's plates where the strobe rises, as what that comparator decides on. The clock edges of
+* each conversion go to edges.txt. A failed meas keeps the old value, so every figure starts at 999 and
+* the post script refuses that value.
 let half = vdd / 2
 let count = conversions
+echo "conversion clock_fall phi1e_fall phi1_fall strobe_rise phi2_rise clock_rise phi2e_fall phi2_fall" > edges.txt
 echo "conversion vin slope plate0 plate1 plate2 plate3 residue reference t0 t1 t2 t3 pn output_cm summing_cm" > conversions.txt
 let k = warm_up
 while k < count
@@ -83,6 +85,23 @@ while k < count
   meas tran pn_k find v(pn) when v(xstage.phi1e)=$&half fall=1 td=$&edge_window > /dev/null
   meas tran output_cm_k find output_common when v(phi2e)=$&half fall=1 td=$&amplify_time > /dev/null
   meas tran summing_cm_k find summing_common when v(phi2e)=$&half fall=1 td=$&amplify_time > /dev/null
+  let clock_fall_k = 999
+  let phi1e_fall_k = 999
+  let phi1_fall_k = 999
+  let strobe_rise_k = 999
+  let phi2_rise_k = 999
+  let clock_rise_k = 999
+  let phi2e_fall_k = 999
+  let phi2_fall_k = 999
+  meas tran clock_fall_k when v(clk)=$&half fall=1 td=$&edge_window > /dev/null
+  meas tran phi1e_fall_k when v(xstage.phi1e)=$&half fall=1 td=$&edge_window > /dev/null
+  meas tran phi1_fall_k when v(xstage.phi1)=$&half fall=1 td=$&edge_window > /dev/null
+  meas tran strobe_rise_k when v(xstage.strobe)=$&half rise=1 td=$&edge_window > /dev/null
+  meas tran phi2_rise_k when v(xstage.phi2)=$&half rise=1 td=$&edge_window > /dev/null
+  meas tran clock_rise_k when v(clk)=$&half rise=1 td=$&amplify_time > /dev/null
+  meas tran phi2e_fall_k when v(phi2e)=$&half fall=1 td=$&amplify_time > /dev/null
+  meas tran phi2_fall_k when v(xstage.phi2)=$&half fall=1 td=$&amplify_time > /dev/null
+  echo "$&k $&clock_fall_k $&phi1e_fall_k $&phi1_fall_k $&strobe_rise_k $&phi2_rise_k $&clock_rise_k $&phi2e_fall_k $&phi2_fall_k" >> edges.txt
   echo "$&k $&vin_k $&slope_k $&plate0_k $&plate1_k $&plate2_k $&plate3_k $&residue_k $&reference_k $&t0_k $&t1_k $&t2_k $&t3_k $&pn_k $&output_cm_k $&summing_cm_k" >> conversions.txt
   let k = k + 1
 end

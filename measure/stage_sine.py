@@ -20,6 +20,12 @@ from measure.transfer import (
 )
 
 COLUMNS = ("conversion", "vin", "slope", "plate0", "plate1", "plate2", "plate3", "residue", "reference", "t0", "t1", "t2", "t3", "pn", "output_cm", "summing_cm")
+EDGE_COLUMNS = ("conversion", "clock_fall", "phi1e_fall", "phi1_fall", "strobe_rise", "phi2_rise", "clock_rise", "phi2e_fall",
+                "phi2_fall")
+EDGES = {
+    "phi1e_fall": "clock_fall", "phi1_fall": "clock_fall", "strobe_rise": "clock_fall", "phi2_rise": "clock_fall",
+    "phi2e_fall": "clock_rise", "phi2_fall": "clock_rise",
+}
 THRESHOLDS = (-0.75, -0.25, 0.25, 0.75)
 FIGURES = ("peak_residue_vref", "decision_error_mv", "tracking_error_mv", "plate_lag_ns", "residue_error_mv", "code_error_lsb",
            "sampling_delay_ns", "stage_gain")
@@ -134,8 +140,23 @@ def evaluate(records, vdd, pn_weight=PN_WEIGHT):
     }
 
 
+def edge_delays(edges):
+    """Latest delay (ns) of each clock edge after the clk edge that starts it, over the conversions."""
+    if any(np.any(values == FAILED) for values in edges.values()):
+        raise MeasurementError("an edge was not found in the deck (value 999)")
+    delays = {}
+    for edge, reference in EDGES.items():
+        delay = edges[edge] - edges[reference]
+        if np.any(delay <= 0) or np.any(delay >= 50e-9):
+            raise MeasurementError(f"{edge} does not follow its clk edge within half a period: {delay}")
+        delays[f"{edge}_ns"] = float(np.max(delay)) * 1e9
+    return delays
+
+
 def compute(folder, vdd):
-    return evaluate(read_records(folder / "conversions.txt", COLUMNS), vdd)
+    figures = evaluate(read_records(folder / "conversions.txt", COLUMNS), vdd)
+    figures.update(edge_delays(read_records(folder / "edges.txt", EDGE_COLUMNS)))
+    return figures
 
 
 def main():

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.stage_sine import COLUMNS, compute, decision_error, evaluate, fit_gain_and_delay, sine_rate_and_amplitude, tracking_error
+from measure.stage_sine import COLUMNS, EDGE_COLUMNS, compute, edge_delays, decision_error, evaluate, fit_gain_and_delay, sine_rate_and_amplitude, tracking_error
 from measure.transfer import MeasurementError, decode, ideal_residue
 
 VREF = 0.5
@@ -134,13 +134,60 @@ def test_evaluate_gives_nan_off_the_working_state():
     assert all(np.isnan(value) for value in evaluate(record, VDD).values())
 
 
+# CLOCK EDGES
+def edge_record(conversions=3):
+    start = 50e-9 + 100e-9 * np.arange(conversions)
+    return {
+        "conversion": np.arange(conversions, dtype=float),
+        "clock_fall": start,
+        "phi1e_fall": start + 0.1e-9,
+        "phi1_fall": start + 0.6e-9,
+        "strobe_rise": start + 1.0e-9,
+        "phi2_rise": start + np.array([3.4e-9, 3.6e-9, 3.5e-9])[:conversions],
+        "clock_rise": start + 50e-9,
+        "phi2e_fall": start + 50.2e-9,
+        "phi2_fall": start + 50.9e-9,
+    }
+
+
+def test_edge_delays_take_the_latest_edge_from_its_own_clk_edge():
+    delays = edge_delays(edge_record())
+    assert delays["phi1e_fall_ns"] == pytest.approx(0.1)
+    assert delays["phi1_fall_ns"] == pytest.approx(0.6)
+    assert delays["strobe_rise_ns"] == pytest.approx(1.0)
+    assert delays["phi2_rise_ns"] == pytest.approx(3.6)
+    assert delays["phi2e_fall_ns"] == pytest.approx(0.2)
+    assert delays["phi2_fall_ns"] == pytest.approx(0.9)
+
+
+def test_edge_delays_refuse_a_missing_or_swapped_edge():
+    record = edge_record()
+    record["strobe_rise"][1] = 999
+    with pytest.raises(MeasurementError):
+        edge_delays(record)
+    record = edge_record()
+    record["phi1_fall"], record["clock_fall"] = record["clock_fall"].copy(), record["phi1_fall"].copy()
+    with pytest.raises(MeasurementError):
+        edge_delays(record)
+
+
+def write_table(path, columns, record, rows):
+    lines = [" ".join(columns)] + [" ".join(f"{record[name][row]:.12g}" for name in columns) for row in range(rows)]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def test_compute_refuses_missing_and_garbled_files(tmp_path):
     with pytest.raises(MeasurementError):
         compute(tmp_path, VDD)
     record = sine_record()
+    write_table(tmp_path / "conversions.txt", COLUMNS, record, 17)
+    with pytest.raises(MeasurementError):
+        compute(tmp_path, VDD)
+    write_table(tmp_path / "edges.txt", EDGE_COLUMNS, edge_record(), 3)
+    figures = compute(tmp_path, VDD)
+    assert figures["stage_gain"] == pytest.approx(0.998, rel=1e-4)
+    assert figures["strobe_rise_ns"] == pytest.approx(1.0)
     lines = [" ".join(COLUMNS)] + [" ".join(f"{record[name][row]:.9g}" for name in COLUMNS) for row in range(17)]
-    (tmp_path / "conversions.txt").write_text("\n".join(lines) + "\n")
-    assert compute(tmp_path, VDD)["stage_gain"] == pytest.approx(0.998, rel=1e-4)
     (tmp_path / "conversions.txt").write_text("\n".join(lines[:5] + ["1 2 3"]) + "\n")
     with pytest.raises(MeasurementError):
         compute(tmp_path, VDD)
