@@ -95,8 +95,9 @@ cal_bench (tb/cal_bench.sv) runs the model stage, the ideal backend and this log
 | pn_wide on and off | counter restarted at 2^20, g_cal within 0.4%, Dout across the change | exact; 0.4%; 12 LSB |
 | gain step of 1% with a change of width, 2^21 conversions | g_cal against the true gain | 0.3% (0.5% would remain without the restart) |
 | reset in a run | outputs at their reset values, reconvergence in 2^21 conversions | exact; 0.4% |
+| stage gain 40% low and 40% high, from reset, 2^21 conversions each | g_cal never beyond 1.25 or 0.75 over the next 4096 conversions, and within 0.1% of that limit | exact; 0.1% |
 
-Each planted slip below was built into a copy of the logic and run through the bench. Every one failed it.
+Each planted slip below was built into a copy of the logic and run through the bench. Every one failed it. The counts are of the 102 checks that the bench had before the gain-limit case, except for the last row, which was run on the 106 of today's bench.
 
 | slip | failed checks |
 |---|---|
@@ -109,16 +110,24 @@ Each planted slip below was built into a copy of the logic and run through the b
 | no restart on a change of width | 4 |
 | g_cal updated with PN off | 1, the exact hold |
 | PN weight 256 in the wide mode | 12 |
+| both saturation limits removed | 2, g_cal beyond its limit on all 4096 conversions of each gain-limit case |
 
 cal_reset (tb/cal_reset.sv) runs in Icarus. It asserts reset while every input is unknown, then drives known inputs, switches both modes, resets again in the run, and counts every output bit that is x or z at any of its 457 samples. It reads 0. Removing the reset of the delay line or of the region means reads 12 and 36.
+
+An output count alone missed a register without reset. The loops that find the top set bit of the spread and of the step counter used `if`, which reads an unknown bit as 0, so with the reset of step_count deleted the test still read 0 unknown outputs while the counter was all x. On silicon a random power-up count can set the step near its floor, which by estimate leaves about 0.7% of a 1% gain error after 2^23 conversions. We made two changes:
+
+- The bit scans use the conditional operator, so an unknown bit reaches g_cal in simulation. With the step counter's reset deleted, cal_reset now reads 36 unknown outputs.
+- The test reads every register of the design at every sample as well (`unknown_register_bits`), and cal_reset.sh fails when any bit was unknown. The same slip gives 132 unknown register bits.
+
+The slip is kept as the planted fault tests/faults/calibration_step_no_reset.patch on the logic_reset row. The flow of the changed logic (`make flow`, 3 min 57 s wall, 6.5 CPU-minutes) gave setup slack 44.43 and 44.65 ns and hold slack 0.288 and 0.094 ns at the slow and fast corners, with no routing violation.
 
 ## Results
 
 | figure | value | command | CPU |
 |---|---|---|---|
-| cal_bench failures | 0 of 102 checks | `make cal-bench` | 24 s build, 7 s run |
+| cal_bench failures | 0 of 106 checks | `make cal-bench` | 24 s wall for build and run |
 | cal_reset unknown outputs | 0 | `make cal-reset` | 0.2 s |
 | g_cal error, 2^23 conversions, gain 1% low, seed 1 | -0.033% | `make gcal` | 9.9 s |
 | g_cal error over 30 seeds | mean -0.004%, sigma 0.042%, worst -0.103% | `make gcal-seeds` | 246 s (2 min 5 s on 2 cores) |
 
-The g_cal figures come from the model with the nominal parameters (tests/cases/model_parameters_nominal.txt), not yet from the corner parameters. The specification's limit is 0.2%. SNDR of the seed 1 record read 64.0 dB in a scratch check; the spectrum code of the model bench is not part of this work.
+The g_cal figures in this table come from the model with the nominal parameters (tests/cases/model_parameters_nominal.txt). The specification's limit is 0.2%. The model bench (`model/bench.py`) now takes its parameters from the transistors at each corner and reads SNDR with measure/spectrum.py; its figures at every corner are in the README and the datasheet, with the run that made them.

@@ -9,7 +9,7 @@ The OTA is a fully differential two-stage Miller amplifier with a PMOS input pai
 
 ## Common-mode feedback
 
-Sense caps of 62 fF tie each output to the node control. Refresh caps of 125 fF take vcm - reference in phi2 and are put across the sense caps in phi1, which removes two thirds of the common-mode error each cycle.
+Sense caps of 62 fF tie each output to the node control. Refresh caps of 0.5 pF, eight times the sense caps, take vcm - reference in phi2 and are put across the sense caps in phi1, which removes 8/9 of the common-mode error each cycle, so a start from an operating point near ground takes about three cycles.
 
 We do not drive a first-stage device from control directly. Each gate inverts and so does the second stage, so either choice closes a positive loop. control drives a small PMOS replica instead, and an NMOS diode mirrors its current into two of the seven load units of each side. reference is the gate voltage of a copy of that replica at its nominal 10 uA. The mirror references sit under cascode copies and are fed through a copy of the input pair, so every load sees the tail's own ratio. The output common mode then lands 4 to 7 mV above vcm.
 

@@ -4,4 +4,4 @@
 
 **Cause.** The search brackets each threshold to 1 mV. A decision taken exactly at a bracket edge moved with the previous cycle's input by about a millivolt, so the same input fell on the other side in a later cycle.
 
-**Fix.** Each threshold is now converted 1 mV outside its bracket, on the side where the threshold error makes the residue largest. This understates the peak by at most 3 mV of residue (0.006 Vref). In the signoff run all 20 samples converted on the intended side, and the worst peak was 0.669 Vref.
+**Fix.** Each threshold is now converted 1 mV outside its bracket, on the side where the threshold error makes the residue largest. This understates the peak by at most 3 mV of residue (0.006 Vref). In the whole `.ci/run` on the schematic stage that README commit 596e119 reports (57 minutes on 8 cores, SIGNOFF OPEN), all 20 samples converted on the intended side, and the worst peak was 0.669 Vref (sample 16, schematic). Later runs on the extracted core are in the README.
