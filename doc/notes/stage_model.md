@@ -26,7 +26,7 @@ model/backend.sv (module `backend_model`) samples the residue at the rising edge
 
 ## Parameter file
 
-The file named by +parameters=FILE has one `name value` pair a line in SI units. Blank lines and lines starting with # are skipped. A line with other fields, a value that is not a number, a repeated name, or a missing name stops the run with $fatal.
+The file named by +parameters=FILE has one `name value` pair a line in SI units. Blank lines and lines starting with # are skipped. A line with other fields, a value that is not a whole decimal number (an optional sign, digits with at most one point, an optional exponent, and nothing after it), a repeated name, or a missing name stops the run with $fatal. The reader first took any string of digits, points, signs and exponent letters and then read its leading number, so `0.5-12` read as 0.5 and `1.2.3` as 1.2; tests/test_model_reader.py now builds the reader alone in Verilator and holds it to both cases and eight more.
 
 | name | unit | meaning |
 |---|---|---|
