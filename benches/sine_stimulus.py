@@ -6,8 +6,8 @@ from pathlib import Path
 from stimulus import PERIOD_NS, PN_LEAD_NS, pwl
 
 WARM_UP = 2
-CYCLES = 8
-CONVERSIONS = 17
+CYCLES = 7
+CONVERSIONS = 15
 LFSR_SEED = 0x2AC35F19
 
 

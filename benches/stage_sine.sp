@@ -7,9 +7,9 @@ stage_sine: whole stage on transistors, coherent full-scale sine near Nyquist wi
 xstage vinp vinn clk vrefp vrefn vcm_in pn pn_en pn_wide voutp voutn phi2e t0 t1 t2 t3 vdd_stage 0 stage
 
 * INPUT
-* -0.5 dBFS, 8 cycles in 17 conversions (4.706 MHz), so the 17 measured sampling instants fall on 17
+* -0.5 dBFS, 7 cycles in 15 conversions (4.667 MHz), so the 15 measured sampling instants fall on 15
 * phases of the period. The phase offset of 17 degrees is arbitrary; it brings one instant within
-* 5 mV of +Vref/4 and five more within 33 mV of a threshold.
+* 2 mV of +3Vref/4 and two more within 13 mV of a threshold.
 .param sine_frequency={sine_cycles / sine_conversions * 1e7}
 .param sine_amplitude={vref * 0.94406}
 vsignal_p signal_p 0 sin({vcm} {sine_amplitude / 2} {sine_frequency} 0 0 17)
@@ -29,6 +29,7 @@ save v(xstage.sump) v(xstage.sumn) v(vcm_in) v(xstage.strobe) v(xstage.phi1) v(x
 save v(xstage.plate0_p) v(xstage.plate0_n) v(xstage.plate1_p) v(xstage.plate1_n)
 save v(xstage.plate2_p) v(xstage.plate2_n) v(xstage.plate3_p) v(xstage.plate3_n)
 let stop_time = conversions * 100n + 2n
+option reltol=1e-3
 tran 0.2n $&stop_time 0 1n
 let input_difference = v(vinp) - v(vinn)
 let input_slope = deriv(input_difference)

@@ -7,7 +7,7 @@ from measure.transfer import MeasurementError, decode, ideal_residue
 VREF = 0.5
 VDD = 1.2
 THRESHOLDS = (-0.375, -0.125, 0.125, 0.375)
-FREQUENCY = 8 / 17 * 10e6
+FREQUENCY = 7 / 15 * 10e6
 AMPLITUDE = 0.472
 
 
@@ -15,9 +15,9 @@ def thermometer(vin):
     return [int(vin > threshold) for threshold in THRESHOLDS]
 
 
-def sine_record(delay=0.7e-9, gain=0.998, conversions=17):
+def sine_record(delay=0.7e-9, gain=0.998, conversions=15):
     """A record whose comparators and MDAC both see the input delay after the recorded instant."""
-    phase = 2 * np.pi * 8 * np.arange(conversions) / 17 + 0.3
+    phase = 2 * np.pi * 7 * np.arange(conversions) / 15 + 0.3
     vin = AMPLITUDE * np.sin(phase)
     slope = AMPLITUDE * 2 * np.pi * FREQUENCY * np.cos(phase)
     seen = vin + delay * slope
@@ -180,14 +180,14 @@ def test_compute_refuses_missing_and_garbled_files(tmp_path):
     with pytest.raises(MeasurementError):
         compute(tmp_path, VDD)
     record = sine_record()
-    write_table(tmp_path / "conversions.txt", COLUMNS, record, 17)
+    write_table(tmp_path / "conversions.txt", COLUMNS, record, 15)
     with pytest.raises(MeasurementError):
         compute(tmp_path, VDD)
     write_table(tmp_path / "edges.txt", EDGE_COLUMNS, edge_record(), 3)
     figures = compute(tmp_path, VDD)
     assert figures["stage_gain"] == pytest.approx(0.998, rel=1e-4)
     assert figures["strobe_rise_ns"] == pytest.approx(1.0)
-    lines = [" ".join(COLUMNS)] + [" ".join(f"{record[name][row]:.9g}" for name in COLUMNS) for row in range(17)]
+    lines = [" ".join(COLUMNS)] + [" ".join(f"{record[name][row]:.9g}" for name in COLUMNS) for row in range(15)]
     (tmp_path / "conversions.txt").write_text("\n".join(lines[:5] + ["1 2 3"]) + "\n")
     with pytest.raises(MeasurementError):
         compute(tmp_path, VDD)
@@ -237,4 +237,4 @@ def test_tracking_lag_sign_and_the_outer_thresholds():
 def test_tracking_refuses_missing_plates():
     record = sine_record()
     with pytest.raises(MeasurementError):
-        tracking_error(record["vin"], record["slope"], np.zeros((3, 17)), VREF)
+        tracking_error(record["vin"], record["slope"], np.zeros((3, 15)), VREF)
