@@ -139,8 +139,8 @@ shown on that netlist, with the run that covers it now.
      - Fix
      - Covered by
    * - 18
-     - The sign-off run took 57 min on 8 cores and about 390 CPU-minutes, twice CI's aim, and a
-       2-core machine would pass CI's 120 minutes. One whole-stage conversion cost about 31 s of CPU
+     - The sign-off run took 57 min on 8 cores and about 390 CPU-minutes, twice CI's aim, so a
+       2-core machine would not finish within CI's 120 minutes. One whole-stage conversion cost about 31 s of CPU
        at typ, and peak_residue spent 31 cycles a sample.
      - serious
      - The logic went from 510 to 338 transistors (latches and NAND gates in the decoder, a clock
@@ -208,8 +208,9 @@ Review of the logic without library cells
 -----------------------------------------
 
 The cut of the CPU time changed the decoder's flip-flops into latches and its gates into hand-written
-ones, and the clock generator's and comparators' gates likewise. That change was reviewed before it
-was designed, against the specification and the changed plan alone.
+ones. The clock generator (22 kit cells) and each comparator's buffers, SR latch and strobe gate (12
+kit cells) still use the kit's standard cells. That change was reviewed before it was designed,
+against the specification and the changed plan alone.
 
 .. list-table::
    :header-rows: 1
