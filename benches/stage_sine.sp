@@ -20,12 +20,15 @@ xenable_level pn_en vdd_bench 0 sg13g2_tiehi
 xwide_level pn_wide vdd_bench 0 sg13g2_tielo
 
 * CLOCK
-vclock clock_source 0 pulse({vdd} 0 50n 100p 100p 49.9n 100n)
+* The flat corners from 2.4 to 7 ns after the falling edge are breakpoints that keep the time step
+* short over the phi2 edge, as in peak_residue. Without them the transient at reltol 1e-3 stopped with
+* 'timestep too small' on vdd_stage at that edge at slow_cold.
+vclock clock_source 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 52.4n 0 52.6n 0 52.8n 0 53.0n 0 53.2n 0 53.4n 0 53.6n 0 53.8n 0 54.0n 0 54.2n 0 54.4n 0 54.6n 0 54.8n 0 55.0n 0 55.2n 0 55.4n 0 55.6n 0 55.8n 0 56.0n 0 56.2n 0 56.4n 0 56.6n 0 56.8n 0 57.0n 0 99.9n 0 100n {vdd}) r=0
 rclock clock_source clk 50
 
 .control
 save v(vinp) v(vinn) v(voutp) v(voutn) v(vrefp) v(vrefn) v(phi2e) v(xstage.phi1e) v(t0) v(t1) v(t2) v(t3) v(pn)
-save v(xstage.sump) v(xstage.sumn) v(vcm_in) v(xstage.strobe) v(xstage.phi1) v(xstage.phi2)
+save v(xstage.sump) v(xstage.sumn) v(vcm_in) v(xstage.strobe) v(xstage.phi1) v(xstage.phi2) v(clk)
 save v(xstage.plate0_p) v(xstage.plate0_n) v(xstage.plate1_p) v(xstage.plate1_n)
 save v(xstage.plate2_p) v(xstage.plate2_n) v(xstage.plate3_p) v(xstage.plate3_n)
 let stop_time = conversions * 100n + 2n
