@@ -22,13 +22,18 @@ idm sumn sump dc 0 ac 0
 * OPERATING POINT
 * An operating point can settle with the outputs near a rail and the CMFB control at the other, where
 * the AC runs still give a plausible margin. Every figure is printed as nan unless the outputs sit within
-* 50 mV of vcm, vcmi within 30 mV of vcm/2, both summing nodes on vcmi and the OTA amplifies in place.
+* 50 mV of vcm, vcmi within 30 mV of vcm/2, the hold inductors feed the summing nodes under 10 nA and
+* the OTA amplifies in place.
+* The inductors put the summing nodes on vcmi whatever the circuit does, so their level proves nothing.
+* The current they feed does: in the stage it would charge the node, and 10 nA moves the 2 pF of a
+* summing node by 0.25 mV over the 50 ns amplify phase. A switch or device that pulls a summing node
+* off vcmi shows here.
 op
 let iota_supply_ua = 1e6 * i(vsense_core)
 let output_cm_mv = 1e3 * (0.5 * (v(outp) + v(outn)) - v(vcm))
 let vcmi_error_mv = 1e3 * (v(vcmi) - 0.5 * v(vcm))
-let summing_error_mv = 1e3 * max(abs(v(sump) - v(vcmi)), abs(v(sumn) - v(vcmi)))
-let level_working = (abs(output_cm_mv) lt 50) & (abs(vcmi_error_mv) lt 30) & (summing_error_mv lt 1)
+let summing_hold_na = 1e9 * max(abs(i(lsum_p)), abs(i(lsum_n)))
+let level_working = (abs(output_cm_mv) lt 50) & (abs(vcmi_error_mv) lt 30) & (summing_hold_na lt 10)
 
 * DIFFERENTIAL LOOP
 alter vinject_dm ac = 1
@@ -149,7 +154,7 @@ end
 * WORKING STATE
 * Every figure is nan when the operating point is not the working one, or the OTA does not amplify in place.
 let working = op1.level_working & (ac2.ota_low[0] gt 100)
-echo "operating point: output common mode $&op1.output_cm_mv mV from vcm, vcmi $&op1.vcmi_error_mv mV from vcm/2, summing nodes $&op1.summing_error_mv mV from vcmi, OTA gain in place $&ac2.dc_gain_db dB"
+echo "operating point: output common mode $&op1.output_cm_mv mV from vcm, vcmi $&op1.vcmi_error_mv mV from vcm/2, summing nodes held with $&op1.summing_hold_na nA, OTA gain in place $&ac2.dc_gain_db dB"
 set working_flag = "$&working"
 set supply_value = "$&op1.iota_supply_ua"
 set cm_value = "$&op1.output_cm_mv"

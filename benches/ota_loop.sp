@@ -50,16 +50,7 @@ rinput_n input_n_source input_n 100
 xinput_p input_p cs_p cf_p phi1 phi1_b vdd 0 bootstrap
 xinput_n input_n cs_n cf_n phi1 phi1_b vdd 0 bootstrap
 
-* SUB-DAC AT MID CODE
-* D = S = 0 and the PN units at vcm, each plate through 300 Ohm for its DAC switch.
-rdac_p cs_p vcm 300
-rdac_n cs_n vcm 300
-rshift_p csh_p vcm 300
-rshift_n csh_n vcm 300
-rpn_p pn_p vcm 300
-rpn_n pn_n vcm 300
-rpnw_p pnw_p vcm 300
-rpnw_n pnw_n vcm 300
+.include benches/mid_code_switches.spice
 
 * NEXT STAGE
 * Half-scaled second stage: 0.25 pF on each sampling plate, tracking through its bootstrap while phi2e is high.

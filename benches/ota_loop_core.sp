@@ -57,16 +57,7 @@ xinput_cf_p input 0 cf_p 0 sg13_lv_nmos w=10u l=0.32u ng=1 as=3.4p ad=3.4p ps=20
 xinput_cs_n input 0 cs_n 0 sg13_lv_nmos w=10u l=0.32u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xinput_cf_n input 0 cf_n 0 sg13_lv_nmos w=10u l=0.32u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* SUB-DAC AT MID CODE
-* D = S = 0 and the PN units at vcm, each plate through 300 Ohm for its DAC switch.
-rdac_p cs_p vcm 300
-rdac_n cs_n vcm 300
-rshift_p csh_p vcm 300
-rshift_n csh_n vcm 300
-rpn_p pn_p vcm 300
-rpn_n pn_n vcm 300
-rpnw_p pnw_p vcm 300
-rpnw_n pnw_n vcm 300
+.include benches/mid_code_switches.spice
 
 * NEXT STAGE
 * Half-scaled second stage: 0.25 pF on each sampling plate, through a transmission gate on phi2e.

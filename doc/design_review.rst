@@ -98,7 +98,10 @@ covers it.
    * - 13
      - The next stage's plain NMOS switch has almost no drive at a 0.8 V residue at slow_cold.
      - moderate
-     - The next-stage load in every bench is sampled by the bootstrapped switch cell.
+     - The next-stage load in every bench of ``signoff/stage.toml`` is sampled by the bootstrapped
+       switch cell. ota_loop_core, the drawn core's bench in ``signoff/mdac_core.toml``, keeps a
+       transmission gate: that configuration is of kind analog, where a row whose bench holds a cell
+       with no layout fails, and the bootstrap has none.
      - ota_loop and stage_ramp.
    * - 14
      - settle_us was read against the end of the same transient, and a start-up branch that never turns
@@ -159,10 +162,11 @@ shown on that netlist, with the run that covers it now.
        (reltol=1e-3 at typ), which meets the row.
      - serious
      - ota_loop checks the operating point before any figure: output common mode within 50 mV of
-       vcm, vcmi within 30 mV of vcm/2, both summing nodes on vcmi and an in-place OTA gain over
-       40 dB; otherwise every figure is nan. stage_ramp and peak_residue record the output and
-       summing-node common mode of every conversion, and their figures are nan when any is more than
-       150 mV off (a mismatch sample moves the CMFB's level by up to about 60 mV).
+       vcm, vcmi within 30 mV of vcm/2, under 10 nA through the inductors that hold the summing
+       nodes and an in-place OTA gain over 40 dB; otherwise every figure is nan. stage_ramp and
+       peak_residue record the output and summing-node common mode of every conversion, and their
+       figures are nan when any is more than 150 mV off (a mismatch sample moves the CMFB's level by
+       up to about 60 mV).
      - ota_loop at reltol=1e-3 and typ now prints nan for every figure (``signoff sim`` with a copy
        of the configuration at that tolerance); the tests of ``measure/`` on a record with a 0.57 V
        common-mode error.
