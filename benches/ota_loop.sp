@@ -69,6 +69,7 @@ xw_next_f_n next_f_n 0 cparasitic c=5f
 * An operating point leaves the boosted gate of a tracking bootstrap at vdd, since its charge has no DC path.
 * A short transient of a spare bootstrap measures the boost, and 1 TH inductors hold the two next-stage
 * gates at vout plus that boost through the DC solution while staying open at every AC frequency.
+* The levels are bounded to 0 to 2 vdd for the reason given for the CMFB control below.
 vprobe_input probe_input_source 0 {vcm}
 rprobe_input probe_input_source probe_input 100
 vprobe_clock probe_clock_source 0 dc 0 pulse(0 {vdd} 20n 100p 100p 30n 100n)
@@ -80,8 +81,8 @@ xprobe_cs probe_top probe_s cap_cmim w=12.85u l=12.85u
 xprobe_cf probe_top probe_f cap_cmim w=12.85u l=12.85u
 rprobe_top probe_top vcmi 100
 vboost boost 0 0
-bboost_p boost_p 0 v = v(outp) + v(boost)
-bboost_n boost_n 0 v = v(outn) + v(boost)
+bboost_p boost_p 0 v = min(max(v(outp) + v(boost), 0), 2 * {vdd})
+bboost_n boost_n 0 v = min(max(v(outn) + v(boost), 0), 2 * {vdd})
 lboost_p boost_p xnext_p.top 1e12
 lboost_n boost_n xnext_n.top 1e12
 
@@ -89,7 +90,9 @@ lboost_n boost_n xnext_n.top 1e12
 * The CMFB control node holds charge in phi2 and has no DC path. A 1 TH inductor gives it the reference
 * plus the output common-mode error, which is what the refresh caps leave on the sense caps. The CMFB
 * caps are taken in their phi2 state: refresh caps on vcm and reference, sense caps on the outputs.
-bcontrol control_level 0 v = v(cmfb_reference) + 0.5 * (v(outp) + v(outn)) - v(vcm)
+* The level is bounded to the rails, which the node cannot leave. Unbounded, it followed Newton's first
+* iterations volts outside them, and the operating point at two crossings ended in NaN.
+bcontrol control_level 0 v = min(max(v(cmfb_reference) + 0.5 * (v(outp) + v(outn)) - v(vcm), 0), {vdd})
 lcontrol control_level cmfb_control 1e12
 
 * COMMON-MODE LOOP INJECTION

@@ -74,7 +74,9 @@ xnext_cf_n vcmi next_n cap_cmim w=12.85u l=12.85u
 * The CMFB control node holds charge in phi2 and has no DC path. A 1 TH inductor gives it the reference
 * plus the output common-mode error, which is what the refresh caps leave on the sense caps. The CMFB
 * caps are taken in their phi2 state: refresh caps on vcm and reference, sense caps on the outputs.
-bcontrol control_level 0 v = v(cmfb_reference) + 0.5 * (v(outp) + v(outn)) - v(vcm)
+* The level is bounded to the rails, which the node cannot leave. Unbounded, it followed Newton's first
+* iterations volts outside them, and the operating point at two crossings ended in NaN.
+bcontrol control_level 0 v = min(max(v(cmfb_reference) + 0.5 * (v(outp) + v(outn)) - v(vcm), 0), {vdd})
 lcontrol control_level cmfb_control 1e12
 
 .control

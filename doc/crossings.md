@@ -56,7 +56,7 @@ The table above ran ota_loop on the schematic core with estimated wiring. Once t
 | slow devices, fast passives | no operating point | | | | | |
 | fast devices, slow passives | 80.8 | 85.9 | 47.7 | 89.3 | 88.6 | 7.6 |
 
-At the two crossings with slow devices and passives that the locked corners do not pair, the operating point failed dynamic and true gmin stepping and source stepping, and the transient operating point that follows had not finished after 9 min of CPU (slow, cold, high supply) and 5 min (slow devices, fast passives), when we stopped them. The locked slow corners converge (71.8 deg at slow_cold). We have not found the cause; the schematic core converged at both crossings (83.7 and 74.1 deg above). The case is listed in signoff/pending. The widened DC sweep now reaches the swing at the fast, hot, low-supply crossing, where the first table read "not reached".
+At the two crossings with slow devices and passives that the locked corners do not pair, the operating point failed dynamic and true gmin stepping and source stepping, and the transient operating point that follows had not finished after 9 min of CPU (slow, cold, high supply) and 5 min (slow devices, fast passives), when we stopped them. The locked slow corners converge (71.8 deg at slow_cold). The schematic core converged at both crossings (83.7 and 74.1 deg above). The cause was in the bench: its behavioural sources for the CMFB control and the next-stage boost followed Newton's iterations far outside the rails. They are now bounded to the rails, and on the bench with the stage's own switches the two crossings read 79.4 and 72.8 deg, with cm_pm_deg 85.0 and 78.5 (the note on the operating point of ota_loop at the crossings). The widened DC sweep now reaches the swing at the fast, hot, low-supply crossing, where the first table read "not reached".
 
 ## stage_ramp, fast, hot and low supply
 
