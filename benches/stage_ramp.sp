@@ -14,7 +14,10 @@ xwide_level pn_wide vdd_bench 0 sg13g2_tielo
 
 * CLOCK
 * High is the track phase; the first falling edge at 50 ns is the first sampling instant.
-vclock clock_source 0 pulse({vdd} 0 50n 100p 100p 49.9n 100n)
+* The flat corners every 0.4 ns from 2.4 to 6.8 ns after each edge are breakpoints that keep the time
+* step short over the phi2 edges. With points 2 mV outside the thresholds the transient at reltol 1e-3
+* stopped at those edges with 'timestep too small' at slow_hot and slow_cold.
+vclock clock_source 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 52.4n 0 52.8n 0 53.2n 0 53.6n 0 54.0n 0 54.4n 0 54.8n 0 55.2n 0 55.6n 0 56.0n 0 56.4n 0 56.8n 0 100n 0 100.1n {vdd} 102.4n {vdd} 102.8n {vdd} 103.2n {vdd} 103.6n {vdd} 104.0n {vdd} 104.4n {vdd} 104.8n {vdd} 105.2n {vdd} 105.6n {vdd} 106.0n {vdd} 106.4n {vdd} 106.8n {vdd} 150n {vdd} 150.1n 0 152.4n 0 152.8n 0 153.2n 0 153.6n 0 154.0n 0 154.4n 0 154.8n 0 155.2n 0 155.6n 0 156.0n 0 156.4n 0 156.8n 0 200n 0) r=100n
 rclock clock_source clk 50
 
 .control

@@ -9,13 +9,24 @@ PN_LEAD_NS = 30
 # the CMFB removes 8/9 of the common-mode error a cycle from an operating point near ground
 WARM_UP = [(0.0, 1), (0.0, -1), (0.0, 1)]
 
-# Test points: each region's ends (10 mV inside a threshold, or 10 mV inside full scale) with the PN
-# sign that drives the residue outward, its centre with the other sign, and mid-scale with both.
-# Successive points lie on opposite sides of mid-scale, so the previous code swings between the halves.
+# Test points: each region's ends with the PN sign that drives the residue outward, its centre with the
+# other sign, and mid-scale with both. Successive points lie on opposite sides of mid-scale, so the
+# previous code swings between the halves.
+# Each threshold's outer edge lies 2 mV beyond it, where the residue reaches 5Vref/8 less 4 mV: the
+# comparators' systematic errors (0.5 to 3.5 mV over the corners) all move the thresholds towards
+# mid-scale, away from these points. The inner edges lie 6 mV inside, 2.5 mV clear of the largest
+# error. Full scale is approached to 10 mV.
+OUTER_MARGIN = 0.002
+INNER_MARGIN = 0.006
+QUARTER = 0.125
+THREE_QUARTERS = 0.375
 POINTS = [
-    (-0.49, 1), (0.49, -1), (-0.385, 1), (0.385, -1), (-0.365, -1), (0.365, 1),
-    (-0.135, 1), (0.135, -1), (-0.115, -1), (0.115, 1), (-0.4375, -1), (0.4375, 1),
-    (-0.25, 1), (0.25, -1), (0.0, 1), (0.0, -1),
+    (-0.49, 1), (0.49, -1),
+    (-THREE_QUARTERS - OUTER_MARGIN, 1), (THREE_QUARTERS + OUTER_MARGIN, -1),
+    (-THREE_QUARTERS + INNER_MARGIN, -1), (THREE_QUARTERS - INNER_MARGIN, 1),
+    (-QUARTER - OUTER_MARGIN, 1), (QUARTER + OUTER_MARGIN, -1),
+    (-QUARTER + INNER_MARGIN, -1), (QUARTER - INNER_MARGIN, 1),
+    (-0.4375, -1), (0.4375, 1), (-0.25, 1), (0.25, -1), (0.0, 1), (0.0, -1),
 ]
 
 

@@ -249,8 +249,8 @@ was designed, against the specification and the changed plan alone.
      - None in the circuit: with a regeneration time constant near 50 ps, a comparator undecided at
        10 ns needs less than 1 mV times e^-150 of input. No bench places a point exactly on a ladder
        tap.
-     - stage_ramp points, which lie 10 mV from each threshold; peak_residue, whose bisection steps
-       never land on the nominal tap after the first trial.
+     - stage_ramp points, which lie 2 mV outside and 6 mV inside each threshold; peak_residue, whose
+       bisection steps never land on the nominal tap after the first trial.
    * - 28
      - A minimum NAND4 with a 1 um inverter into a 20/40 um transmission gate and 0.5 pF opens the PMOS
        0.25 ns and the NMOS 0.52 ns after phi2 falls at ss, 1.08 V and 0 C, half of the 1 ns gap before
@@ -259,3 +259,49 @@ was designed, against the specification and the changed plan alone.
      - Each NAND's phi2 input and each inverter are sized for their switch gates.
      - The non-overlap table in the note on the decoder and clock generator: at least 0.89 ns at
        fast_cold and 1.87 ns at slow_cold, from the switch gates opening to phi1e rising.
+
+Review of the benches
+---------------------
+
+The benches of the whole stage were reviewed against the stage they stand for, once the core was
+drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - ota_loop and ota_loop_core put the DAC, shift and PN plates on vcm through 300 Ohm resistors,
+       where the stage's vcm gates read about 3.1 kOhm at slow_cold.
+     - moderate
+     - Both benches include the stage's 48 switch transistors at mid code, with static controls
+       through 1 kOhm and the stage's wire loads (note on ota_loop without the stage's switches).
+     - ota_loop at every corner in both configurations; the test that keeps the bench's switches
+       equal to the stage's.
+   * - 30
+     - The working-state check's "summing nodes on vcmi" read a level that the hold inductors impose,
+       and printed 0 mV at every corner.
+     - moderate
+     - The check requires the inductors to feed the summing nodes under 10 nA; a 1 MOhm leak to vcm
+       reads 297 nA and voids every figure.
+     - ota_loop at every corner.
+   * - 31
+     - ota_loop found no operating point at slow_cold with 1.32 V and with slow devices and fast
+       passives.
+     - moderate
+     - The bench's behavioural CMFB control and next-stage boost levels are bounded to the rails
+       (note on the operating point of ota_loop at the crossings).
+     - ota_loop at both crossings and the four corners.
+   * - 32
+     - stage_ramp stopped 10 mV inside every threshold, so its largest residue was 0.2925 V, not
+       5Vref/8.
+     - moderate
+     - The threshold points lie 2 mV outside and 6 mV inside each threshold, in the same 19
+       conversions; the bench clock's flat corners keep the step short over the phi2 edges (note on
+       the threshold edges of stage_ramp).
+     - stage_ramp at every corner.
