@@ -57,16 +57,7 @@ xinput_cf_p input 0 cf_p 0 sg13_lv_nmos w=10u l=0.32u ng=1 as=3.4p ad=3.4p ps=20
 xinput_cs_n input 0 cs_n 0 sg13_lv_nmos w=10u l=0.32u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xinput_cf_n input 0 cf_n 0 sg13_lv_nmos w=10u l=0.32u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* SUB-DAC AT MID CODE
-* D = S = 0 and the PN units at vcm, each plate through 300 Ohm for its DAC switch.
-rdac_p cs_p vcm 300
-rdac_n cs_n vcm 300
-rshift_p csh_p vcm 300
-rshift_n csh_n vcm 300
-rpn_p pn_p vcm 300
-rpn_n pn_n vcm 300
-rpnw_p pnw_p vcm 300
-rpnw_n pnw_n vcm 300
+.include benches/mid_code_switches.spice
 
 * NEXT STAGE
 * Half-scaled second stage: 0.25 pF on each sampling plate, through a transmission gate on phi2e.
@@ -83,7 +74,9 @@ xnext_cf_n vcmi next_n cap_cmim w=12.85u l=12.85u
 * The CMFB control node holds charge in phi2 and has no DC path. A 1 TH inductor gives it the reference
 * plus the output common-mode error, which is what the refresh caps leave on the sense caps. The CMFB
 * caps are taken in their phi2 state: refresh caps on vcm and reference, sense caps on the outputs.
-bcontrol control_level 0 v = v(cmfb_reference) + 0.5 * (v(outp) + v(outn)) - v(vcm)
+* The level is bounded to the rails, which the node cannot leave. Unbounded, it followed Newton's first
+* iterations volts outside them, and the operating point at two crossings ended in NaN.
+bcontrol control_level 0 v = min(max(v(cmfb_reference) + 0.5 * (v(outp) + v(outn)) - v(vcm), 0), {vdd})
 lcontrol control_level cmfb_control 1e12
 
 .control
