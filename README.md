@@ -51,7 +51,7 @@ The rows below are the specification's, with the worst case over the corners or 
 | route_violations | 0 | 0 | | routed logic | cal_flow |
 | bootstrap_stress, the project's own row | 1.32 V | 1.3525 V, not met | fast_cold | schematic | bootstrap_stress, four corners |
 | bootstrap_stress at slow_cold and 1.32 V, own row | 1.32 V | 1.3727 V, not met | slow_cold, 1.32 V | schematic | bootstrap_stress |
-| DRC, LVS of the drawn core | 0 errors, match | 0 errors, 171 devices and 27 ports match | | layout | signoff/mdac_core.toml |
+| DRC, LVS of the drawn core | 0 errors, match | 0 errors, 171 devices and 27 ports match; antenna and density rules not run, and this configuration simulates no mismatch | | layout | signoff/mdac_core.toml |
 
 All five planted faults were caught: the bias start-up branch left unconnected (two rows), the decoder's PN outputs wired in the wrong order (model_gain), the calibration reading the previous conversion's P (logic_bench), and in the core's own configuration the stems cut off the input gates (LVS). bootstrap_stress stays unmet after three attempts and is listed as out of reach at a 1.32 V supply, with the reasons in `signoff/pending` and the note on the third attempt. The SFDR stretch row is unmet on 3 of its 10 samples, because the plan's foreground measurement of the D, S and PN steps is not built; `signoff/pending` says why.
 

@@ -101,7 +101,7 @@ Every figure below comes from one whole `.ci/run` in a fresh clone of commit 16f
 | route_violations | 0 | 0 | | | routed logic | cal_flow |
 | bootstrap_stress, the project's own row | 1.32 V | 1.3525 V, not met | -0.033 V | fast_cold | schematic | bootstrap_stress |
 | bootstrap_stress at slow_cold and 1.32 V, own row | 1.32 V | 1.3727 V, not met | -0.053 V | slow_cold, 1.32 V | schematic | bootstrap_stress |
-| DRC and LVS of the drawn core | 0 errors, match | 0 errors, match | | | layout | signoff/mdac_core.toml |
+| DRC and LVS of the drawn core | 0 errors, match | 0 errors, match; antenna and density rules not run, and this configuration simulates no mismatch | | | layout | signoff/mdac_core.toml |
 
 The model rows at each corner:
 
@@ -112,7 +112,7 @@ The model rows at each corner:
 | slow_cold | 63.83 | 85.64 | -0.0328 | 0.0375 | 1.000212 | 0.999837 |
 | fast_cold | 63.39 | 85.14 | -0.0342 | 0.0402 | 1.000199 | 0.999797 |
 
-The sfdr_mismatch samples read 76.4, 68.3, 74.8, 92.5, 92.8, 77.1, 76.7, 74.1, 78.5 and 79.9 dB, with SNDR from 59.96 to 63.48 dB. The plan's foreground measurement of the D, S and PN steps, which would serve this stretch row, is not built: the stage has no input that forces its sub-DAC and shift codes. The background calibration alone references g_cal to Cpn/Cf, so the mismatch of Cs, Csh and Cpn against Cf stays in the output as steps at the region edges.
+The sfdr_mismatch samples read 76.4, 68.3, 74.8, 92.5, 92.8, 77.1, 76.7, 74.1, 78.5 and 79.9 dB, with SNDR from 59.96 to 63.48 dB. The plan's foreground measurement of the D, S and PN steps, which would serve this stretch row, is not built: the stage has no input that forces its sub-DAC and shift codes. The background calibration alone references g_cal to Cpn/Cf, so the mismatch of Cs, Csh and Cpn against Cf stays in the output as steps at the region edges. Each mismatch sample of the model takes its own capacitors and OTA gain, but the ladder's ideal thresholds and the sampled noise at thermal equilibrium, not that sample's thresholds and noise.
 
 The four planted faults of the stage configuration were caught in that run: the bias start-up branch left unconnected (startup_time and startup_current), the decoder's PN outputs wired in the wrong order (model_gain), and the calibration reading the previous conversion's P (logic_bench). The drawn core's configuration caught its planted layout fault (the input gates cut off their summing stems) in LVS.
 
