@@ -31,6 +31,7 @@ save v(xstage.plate2_p) v(xstage.plate2_n) v(xstage.plate3_p) v(xstage.plate3_n)
 let stop_time = conversions * 100n + 2n
 tran 0.2n $&stop_time 0 1n
 let input_difference = v(vinp) - v(vinn)
+let input_slope = deriv(input_difference)
 let residue_difference = v(voutp) - v(voutn)
 let reference_difference = v(vrefp) - v(vrefn)
 let output_common = 0.5 * (v(voutp) + v(voutn)) - v(vcm_in)
@@ -68,7 +69,7 @@ while k < count
   let output_cm_k = 999
   let summing_cm_k = 999
   meas tran vin_k find input_difference when v(xstage.phi1e)=$&half fall=1 td=$&edge_window > /dev/null
-  meas tran slope_k deriv input_difference when v(xstage.phi1e)=$&half fall=1 td=$&edge_window > /dev/null
+  meas tran slope_k find input_slope when v(xstage.phi1e)=$&half fall=1 td=$&edge_window > /dev/null
   meas tran plate0_k find plate0 when v(xstage.strobe)=$&half rise=1 td=$&edge_window > /dev/null
   meas tran plate1_k find plate1 when v(xstage.strobe)=$&half rise=1 td=$&edge_window > /dev/null
   meas tran plate2_k find plate2 when v(xstage.strobe)=$&half rise=1 td=$&edge_window > /dev/null

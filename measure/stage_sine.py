@@ -61,9 +61,11 @@ def tracking_error(vin, slope, plates, vref):
     """Decision error that each comparator's tracking would cause at its own threshold, and its lag.
 
     plates holds, for each comparator, the plate difference it decided on. Each is fitted as
-    vin - lag slope + offset over the conversions. The error at a comparator's threshold is its offset
-    plus its lag times the sine's slope at that threshold. Returns the largest error (V) and the lag
-    (s, positive where the comparator sees an older input than the MDAC) of largest magnitude.
+    vin - lag slope + offset + gain_error vin over the conversions, since a switch pedestal that grows
+    with the input shifts each threshold by its own level times gain_error. The error at a comparator's
+    threshold is its offset plus gain_error times the threshold, plus its lag times the sine's slope
+    there. Returns the largest error (V) and the lag (s, positive where the comparator sees an older
+    input than the MDAC) of largest magnitude.
     """
     vin = np.asarray(vin, dtype=float)
     slope = np.asarray(slope, dtype=float)
@@ -71,15 +73,15 @@ def tracking_error(vin, slope, plates, vref):
     if plates.shape != (4, vin.size):
         raise MeasurementError(f"need four plate records of {vin.size} conversions, got shape {plates.shape}")
     omega, amplitude = sine_rate_and_amplitude(vin, slope)
-    basis = np.column_stack([np.ones(vin.size), -slope])
-    if np.linalg.matrix_rank(basis) < 2:
-        raise MeasurementError("the slopes cannot separate lag and offset")
+    basis = np.column_stack([np.ones(vin.size), vin, -slope])
+    if np.linalg.matrix_rank(basis) < 3:
+        raise MeasurementError("the samples cannot separate offset, gain error and lag")
     errors, lags = [], []
     for plate, threshold in zip(plates, THRESHOLDS):
-        (offset, lag), *_ = np.linalg.lstsq(basis, plate - vin, rcond=None)
+        (offset, gain_error, lag), *_ = np.linalg.lstsq(basis, plate - vin, rcond=None)
         level = threshold * float(np.mean(vref))
         threshold_slope = omega * np.sqrt(max(amplitude ** 2 - level ** 2, 0.0))
-        errors.append(abs(offset) + abs(lag) * threshold_slope)
+        errors.append(abs(offset + gain_error * level) + abs(lag) * threshold_slope)
         lags.append(lag)
     return float(max(errors)), float(lags[int(np.argmax(np.abs(lags)))])
 

@@ -175,6 +175,16 @@ def test_tracking_lag_sign_and_the_outer_thresholds():
     assert error == pytest.approx(0.5e-9 * threshold_slope(-0.375), rel=1e-6)
 
 
+def test_tracking_counts_a_pedestal_that_grows_with_the_input():
+    record = sine_record(delay=0.0)
+    vin, slope = record["vin"], record["slope"]
+    # a plate that keeps 96.4% of the input and lags 0.2 ns: the +3Vref/4 threshold moves out by 13.5 mV
+    plates = np.array([vin, vin, vin, 0.964 * vin - 0.2e-9 * slope])
+    error, lag = tracking_error(vin, slope, plates, VREF)
+    assert lag == pytest.approx(0.2e-9, rel=1e-6)
+    assert error == pytest.approx(0.036 * 0.375 + 0.2e-9 * threshold_slope(0.375), rel=1e-6)
+
+
 def test_tracking_refuses_missing_plates():
     record = sine_record()
     with pytest.raises(MeasurementError):
