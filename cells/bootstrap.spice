@@ -8,11 +8,11 @@ xmn_feedback vin gate outf vss sg13_lv_nmos w=10u l=0.32u ng=1 as=3.4p ad=3.4p p
 
 * COMPARATOR PLATE SWITCHES
 * The four comparator plates of this side track through the same boosted gate, so they follow the input as fast as
-* Cs and Cf do at every level. Their gates take about 60 fF from the boost.
-xmn_plate0 vin gate plate0 vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.5 to 0.7 kohm at slow_cold with 0.84 V of drive, 0.15 ns into the 0.21 pF plate
-xmn_plate1 vin gate plate1 vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmn_plate2 vin gate plate2 vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmn_plate3 vin gate plate3 vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Cs and Cf do at every level. Their gates take 47 to 100 fF from the boost.
+xmn_plate0 vin gate plate0 vss sg13_lv_nmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; plate time constant 0.86 to 0.88 of xmn_sample's at slow_cold, 4 um gave 1.38
+xmn_plate1 vin gate plate1 vss sg13_lv_nmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmn_plate2 vin gate plate2 vss sg13_lv_nmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmn_plate3 vin gate plate3 vss sg13_lv_nmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * BOOST CAPACITOR
 xc_boost top bottom cap_cmim w=21.6u l=21.6u ; 0.7 pF, boost 0.84 to 0.88 of vdd over the corners

@@ -22,12 +22,13 @@ xphi1e_late_restore phi1e_late_b phi1e_late_rc vdd vss sg13g2_inv_1
 xphi1_gate phi1_raw phi1e_raw_b phi1e_late_b vdd vss sg13g2_nand2_1
 
 * STROBE AND CLEAR
-* The clear pulse runs from phi1e falling to phi1 falling. The strobe waits one more short RC delay
-* after phi1, so the comparator plates are open and the clear pulse has ended when it rises.
+* The clear pulse runs from phi1e falling to phi1 falling. The strobe waits an RC delay after phi1 falls,
+* so the clear pulse has ended and the boosted gates have opened every comparator plate when it rises.
+* The gates fall slowest at slow_cold at the lowest input, up to 1.8 ns after phi1e.
 xclear_gate clear_b phi1e_raw_b phi1 vdd vss sg13g2_nand2_1
 xclear_drive clear clear_b vdd vss sg13g2_inv_2 ; four SR latches
 xstrobe_resistor phi1_b strobe_rc vss rppd w=0.5u l=15u b=0 ; 8 kohm
-xstrobe_capacitor strobe_rc vss cap_cmim w=4u l=4u ; 24 fF, RC 0.19 ns
+xstrobe_capacitor strobe_rc vss cap_cmim w=10u l=10u ; 152 fF, RC 1.2 ns; the 24 fF before let the strobe rise while plates tracked
 xstrobe_wait strobe_b strobe_rc vdd vss sg13g2_inv_1
 xstrobe_drive strobe strobe_b vdd vss sg13g2_inv_4 ; four comparator clock inputs
 
