@@ -22,11 +22,11 @@ rwide_source wide_source wide_data 200
 xwide_launch pn_wide launch_clock wide_data vdd_bench 0 launch_register
 
 * CLOCK
-* The flat corners from 2.4 to 7 ns after the falling edge are breakpoints that keep the time step
-* short over the phi2 edge and on the first steps after the pause at 6 ns. A search trial leaves a
+* The flat corners from 1 to 7 ns after the falling edge are breakpoints that keep the time step
+* short over the strobe edge, the phi2 edge and on the first steps after the pause at 6 ns. A search trial leaves a
 * comparator within 1 mV of its threshold, and at reltol 1e-3 the late decision at that edge, or the
 * first step after a pause, stopped mismatch samples with 'timestep too small'.
-vclock clock_source 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 52.4n 0 52.6n 0 52.8n 0 53.0n 0 53.2n 0 53.4n 0 53.6n 0 53.8n 0 54.0n 0 54.2n 0 54.4n 0 54.6n 0 54.8n 0 55.0n 0 55.2n 0 55.4n 0 55.6n 0 55.8n 0 56.0n 0 56.2n 0 56.4n 0 56.6n 0 56.8n 0 57.0n 0 99.9n 0 100n {vdd}) r=0
+vclock clock_source 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 51.0n 0 51.2n 0 51.4n 0 51.6n 0 51.8n 0 52.0n 0 52.2n 0 52.4n 0 52.6n 0 52.8n 0 53.0n 0 53.2n 0 53.4n 0 53.6n 0 53.8n 0 54.0n 0 54.2n 0 54.4n 0 54.6n 0 54.8n 0 55.0n 0 55.2n 0 55.4n 0 55.6n 0 55.8n 0 56.0n 0 56.2n 0 56.4n 0 56.6n 0 56.8n 0 57.0n 0 99.9n 0 100n {vdd}) r=0
 rclock clock_source clk 50
 
 .control

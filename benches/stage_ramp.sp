@@ -13,8 +13,11 @@ xenable_level pn_en vdd_bench 0 sg13g2_tiehi
 xwide_level pn_wide vdd_bench 0 sg13g2_tielo
 
 * CLOCK
-* High is the track phase; the first falling edge at 50 ns is the first sampling instant.
-vclock clock_source 0 pulse({vdd} 0 50n 100p 100p 49.9n 100n)
+* High is the track phase; the first falling edge at 50 ns is the first sampling instant. The flat
+* corners from 1 to 3.4 ns after the falling edge are breakpoints that keep the time step short over
+* the strobe edge, 1.4 to 2.8 ns after it over the corners. Without them the run at typ and reltol 1e-3
+* stopped there with 'timestep too small' on vdd_stage.
+vclock clock_source 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 51.0n 0 51.2n 0 51.4n 0 51.6n 0 51.8n 0 52.0n 0 52.2n 0 52.4n 0 52.6n 0 52.8n 0 53.0n 0 53.2n 0 53.4n 0 99.9n 0 100n {vdd}) r=0
 rclock clock_source clk 50
 
 .control

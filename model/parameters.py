@@ -43,6 +43,9 @@ GAIN_POINTS = [(0.365, 1), (-0.365, -1), (0.135, -1), (-0.135, 1)]
 SEARCH_INNER = 0.008
 SEARCH_OUTER = 0.064
 SEARCH_RESOLUTION = 0.0003
+# The first bracket is centred on the nominal threshold moved out by the plate switches' pedestal, 3.6% of
+# the level at typ (2.5 to 4.6% over the corners); centred on the nominal one, most searches widened.
+SEARCH_CENTRE = 1.036
 
 
 class ParameterError(RuntimeError):
@@ -284,12 +287,13 @@ def noise_shares(names, data, total_name, excluded_instances=(), excluded_source
 class ThresholdSearch:
     """Bisection of one comparator's threshold from its decisions, high meaning the input was above it."""
 
-    def __init__(self, nominal, inner=SEARCH_INNER, outer=SEARCH_OUTER, resolution=SEARCH_RESOLUTION):
+    def __init__(self, nominal, inner=SEARCH_INNER, outer=SEARCH_OUTER, resolution=SEARCH_RESOLUTION, centre=None):
         self.nominal = nominal
         self.outer = outer
         self.resolution = resolution
-        self.lower = nominal - inner
-        self.upper = nominal + inner
+        centre = nominal if centre is None else centre
+        self.lower = centre - inner
+        self.upper = centre + inner
         self.lower_moved = False
         self.upper_moved = False
         self.widened = False
@@ -514,9 +518,9 @@ def stage_switches(folder, stage=STAGE):
 def gain_stimulus(corner):
     """Input, PN and clock sources of the whole-stage run.
 
-    The clock is a PWL source with flat corners every 0.2 ns from 2.4 to 7 ns after each falling edge, as
-    in peak_residue: ngspice takes each corner as a breakpoint, which keeps the step short over the phi2
-    edge, where reltol 1e-3 otherwise stopped this run with 'timestep too small'.
+    The clock is a PWL source with flat corners every 0.2 ns from 1 to 7 ns after each falling edge, as
+    in peak_residue: ngspice takes each corner as a breakpoint, which keeps the step short over the strobe
+    and phi2 edges, where reltol 1e-3 otherwise stopped this run with 'timestep too small'.
     """
     sequence = GAIN_WARM_UP + GAIN_POINTS
     inputs_p, inputs_n, pn_bits = stimulus(sequence)
@@ -524,7 +528,7 @@ def gain_stimulus(corner):
     for cycle in range(len(sequence) + 1):
         edge = 100 * cycle + 50
         clock += [(edge, "{vdd}"), (edge + 0.1, 0)]
-        clock += [(round(edge + 2.4 + 0.2 * step, 1), 0) for step in range(24)]
+        clock += [(round(edge + 1.0 + 0.2 * step, 1), 0) for step in range(31)]
         clock += [(edge + 49.9, 0), (edge + 50, "{vdd}")]
     lines = [
         f"vsignal_p signal_p 0 pwl({pwl(inputs_p)})",
@@ -640,7 +644,7 @@ def equipartition_noise(total_capacitance, feedback_capacitance, kelvin):
 
 
 def measure_thresholds(corner, cells):
-    searches = [ThresholdSearch(fraction * corner.vref) for fraction in NOMINAL_FRACTIONS]
+    searches = [ThresholdSearch(fraction * corner.vref, centre=SEARCH_CENTRE * fraction * corner.vref) for fraction in NOMINAL_FRACTIONS]
     levels = corner.folder / "threshold_levels.spice"
     trials = 0
     while any(search.searching for search in searches):

@@ -283,6 +283,17 @@ def test_threshold_search_inside_the_first_bracket(threshold):
     assert not search.widened
 
 
+def test_threshold_search_from_a_moved_centre():
+    search = ThresholdSearch(0.375, centre=0.3885)
+    trials = 0
+    while search.searching:
+        search.record(search.level() > 0.3902)
+        trials += 1
+    assert search.threshold() == pytest.approx(0.3902, abs=0.15e-3)
+    assert trials == 6
+    assert not search.widened
+
+
 def test_threshold_search_near_a_bound_checks_beyond_it():
     search, trials = search_for(0.1329, 0.125)
     assert search.widened

@@ -80,9 +80,10 @@ rwide_neg_b open_b_source wide_neg_b 100 noisy=0
 .include $SWITCHES
 
 * NEXT STAGE
-* Open while phi2e is low.
-xnext_p voutp next_s_p next_f_p next_p_plate0 next_p_plate1 next_p_plate2 next_p_plate3 phi2e phi2e_b vdd 0 bootstrap
-xnext_n voutn next_s_n next_f_n next_n_plate0 next_n_plate1 next_n_plate2 next_n_plate3 phi2e phi2e_b vdd 0 bootstrap
+* Open while phi2e is low. The plate switches have both ends on the input: they load the boosted gate as
+* in a stage, and leave no node without a DC path. Floating, their plates failed the operating point.
+xnext_p voutp next_s_p next_f_p voutp voutp voutp voutp phi2e phi2e_b vdd 0 bootstrap
+xnext_n voutn next_s_n next_f_n voutn voutn voutn voutn phi2e phi2e_b vdd 0 bootstrap
 xnext_cs_p next_top_p next_s_p cap_cmim w=12.8u l=12.8u
 xnext_cf_p next_top_p next_f_p cap_cmim w=12.8u l=12.8u
 xnext_cs_n next_top_n next_s_n cap_cmim w=12.8u l=12.8u
