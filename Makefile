@@ -2,7 +2,7 @@ CORNER ?= typ
 JOBS ?= 8
 
 .PHONY: stage test tables stimulus signoff sim layout layout-plot extract couplings \
-	model-binary gcal gcal-seeds cal-bench cal-reset flow model-plots
+	model-binary gcal gcal-seeds cal-bench cal-reset flow model-plots plate-study
 
 # MAIN JOB
 stage: extract
@@ -69,6 +69,17 @@ model-plots: model-binary
 	mkdir -p build/plots
 	python3 model/bench.py --record build/plots --parameters $(PARAMETERS) --seed 1 --trace
 	python3 doc/plot_model.py build/plots --title "$(PLOT_TITLE)"
+
+# PLATE STUDIES
+# The comparator plates' time constant and pedestal over the input range at every corner, and the strobe
+# against the plate switches' turn-off in a whole-stage run at the two cold corners. Not run by CI.
+plate-study: extract
+	for corner in typ slow_hot slow_cold fast_cold; do \
+		signoff sim design/plate_study/plate_study.toml plate_tracking --corner $$corner -j 1 --out build/plate_study/tracking_$$corner || exit 1; \
+	done
+	for corner in slow_cold fast_cold; do \
+		signoff sim design/plate_study/plate_study.toml strobe_timing --corner $$corner -j 1 --out build/plate_study/strobe_$$corner || exit 1; \
+	done
 
 # SIGN-OFF
 signoff: extract
