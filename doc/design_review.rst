@@ -255,3 +255,27 @@ was designed, against the specification and the changed plan alone.
      - Each NAND's phi2 input and each inverter are sized for their switch gates.
      - The non-overlap table in the note on the decoder and clock generator: at least 0.89 ns at
        fast_cold and 1.87 ns at slow_cold, from the switch gates opening to phi1e rising.
+   * - 29
+     - With the plates on the bootstrap's plate switches, the strobe, one RC of 0.19 ns after phi1_b,
+       could rise while a plate still tracked: the boosted gate discharges slowest at slow_cold and
+       now carries four more gates.
+     - serious
+     - The strobe delay capacitor grew from 24 to 152 fF (RC 1.2 ns).
+     - design/plate_study/strobe_timing.sp at slow_cold and fast_cold: the strobe passes half supply
+       0.88 and 0.27 ns after the last boosted gate falls through vin + Vt (-0.245 ns before); the
+       note on the strobe while the plates tracked.
+   * - 30
+     - The plate switches' turn-off pedestal moves the +-3Vref/4 thresholds outward and lowers the
+       StrongARM's common mode.
+     - moderate
+     - Sized with the time constant: 6 um into 200 fF. The thresholds move out by 3.6% of their level
+       at typ; cancelling it needs a change of topology, which is open.
+     - comparator_threshold (nominal and samples at typ); stage_sine's tracking figure, which fits the
+       gain error; the note on the plate switch pedestal.
+   * - 31
+     - A 4 um plate switch leaves the plate slower than the MDAC sampler at slow_cold; 2 um misses
+       1 kOhm.
+     - moderate
+     - 6 um / 0.3 um plate switches, which add 47 to 100 fF to each boosted gate.
+     - design/plate_study/plate_tracking.sp at every corner: the plate's time constant is 0.83 to 0.91
+       of the sampler's over 0.3 to 0.9 V (4 um: 1.27 to 1.38 at slow_cold).

@@ -93,6 +93,7 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Magic, Netgen
 | `make cal-bench`, `make cal-reset` | the calibration's self-checking bench around the model (`failures = N`) and its Icarus reset test (`unknown_outputs = N`) |
 | `make gcal`, `make gcal-seeds` | g_cal against the model's true gain after 2^23 conversions of a -0.5 dBFS tone with the gain 1% low, for seed 1 or for 30 seeds, at nominal parameters or at those of a model run (`PARAMETERS=build/signoff/stage/spec/model/typ/parameters.txt`) |
 | `make flow` | the calibration logic through the stock OpenROAD flow into build/flow, printing its slacks and routing violations |
+| `make plate-study` | the comparator plates' time constant and pedestal against the MDAC sampler's at every corner, and the strobe against the plate switches' turn-off in a whole-stage run at slow_cold and fast_cold (design/plate_study, not run by CI) |
 | `make model-plots` | the spectrum after calibration and g_cal converging, from the typ parameters of the last sign-off run |
 
 `.ci/run` installs what it needs, runs `make test`, builds and extracts the core, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
@@ -124,7 +125,7 @@ Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for
 
 | block | file | design |
 |---|---|---|
-| bootstrap | cells/bootstrap.spice | bootstrapped NMOS input switch, one a side, driving the Cs and Cf bottom plates |
+| bootstrap | cells/bootstrap.spice | bootstrapped NMOS input switch, one a side, driving the Cs and Cf bottom plates and, through four plate switches on the same boosted gate, the comparator plates |
 | ota | cells/ota.spice | two-stage Miller OTA, PMOS input pair at 0.3 V, cascoded first stage, switched-capacitor CMFB |
 | mdac_core | cells/mdac_core.spice | the OTA, the capacitor array (Cs = Cf = Csh = 16 units, Cpn = 2 + 1 units a side, unit 31.25 fF cap_cmim), the summing-node, flip-around and output-reset switches |
 | comparator | cells/comparator.spice | capacitive threshold subtraction ahead of a StrongARM, SR latch and ready flag of kit cells |

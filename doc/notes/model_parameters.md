@@ -20,7 +20,7 @@ The script exits non-zero when ngspice reports an error, when a deck did not wri
 - **cs, cf, csh, cpn_normal, cpn_wide.** Both plates of a group are driven at 1 MHz, the p plate in phase and the n plate 90 degrees ahead, while sources hold each summing node at vcmi and read its current. A side's value is its own plate less the other side's plate, since the two move apart in the differential half circuit. The values include the wiring between each summing node and its own plates (about 5.2 fF a group on the drawn core) and the 0.35 fF that each summing node has to the other side's plates. The flip switches are open (phi2 low), because with them closed a drive on a Cf plate moves the OTA's inner nodes through its Miller capacitors and reads about 3 fF that the settled amplify phase does not see. The OTA sits in its reset (phi1 high) so that it needs no balance.
 - **cp.** The summing nodes are driven +-0.5 V with every plate held; the capacitance of each side less its five plates is Cp. It holds the OTA input, the top-plate switch, the wiring to vss and twice the 27.6 fF between the summing nodes. Cp moves the gain only through b, and 10% of Cp moves it by less than 0.001%.
 - **ota_gain_k.** The summing nodes are held through 1 TH inductors at vcmi plus and minus a level. A servo sets the level for a differential output, and DC sweeps of its target walk the output from the balance to +0.5 V and to -0.5 V in 5 mV steps, reading the OTA's input at every point. `ota_gain_k` is the secant gain -V / (Vx(V) - Vx(0)) at the nine outputs from -0.4 V to +0.4 V, which is the A of Vres = a [...] with the offset left out. The incremental gain and the offset are written beside it.
-- **threshold_m3 .. threshold_p3.** Four comparators with their own inputs share one ladder, with the references through the stage fixture's 5 ohm. Each round is one conversion of all four at their own levels. Each threshold is halved from +-8 mV around its nominal value to 0.25 mV in six rounds, and a search that ends at a bound it never left is widened once to +-64 mV. The value written is the middle of the last bracket.
+- **threshold_m3 .. threshold_p3.** Four comparators with their own inputs share one ladder, with the references through the stage fixture's 5 ohm. Each side of each input drives its comparator's plate through a bootstrap's plate switch, and the stage's clock generator makes the clocks, as in comparator_threshold. Each round is one conversion of all four at their own levels. Each threshold is halved from +-8 mV around its nominal value moved out by 3.6%, where the plate switches' pedestal puts it at typ, to 0.25 mV in six rounds, and a search that ends at a bound it never left is widened once to +-64 mV. The value written is the middle of the last bracket.
 - **noise_residue_rms, noise_input_rms.** An estimate from two `.noise` runs, written with `noise_is_estimate 1`:
   - Amplify phase: the output is the differential voltage on the next stage's sampling plates, so it is what that stage holds. The next stage's own switches are left out, as their noise is that stage's kT/C. The gate-current shot noise is left out too: the summing nodes float in the AC analysis and integrate it into a 1/f^2 rise below 1 kHz, where in the stage they are reset every cycle.
   - Track phase: a behavioural source reads (Ctot (Vsump - Vsumn) - sum Ci (Vi_p - Vi_n)) / Cf from the measured capacitances, the charge that the top plates hold when they open, and the amplify phase multiplies it by a.
