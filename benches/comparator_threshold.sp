@@ -100,6 +100,9 @@ xinput3 vinp3_source vinn3_source plate3_p plate3_n phi1 phi1_b phi2 phi2_b vcm 
 
 .control
 option noinit
+* reltol 1e-3 halves the CPU. Against 1e-4 it moved 6 of 16 thresholds of four samples by one step of
+* the search, 1 mV.
+option reltol=1e-3
 save v(t0) v(below0) v(ready0) v(t1) v(below1) v(ready1) v(t2) v(below2) v(ready2) v(t3) v(below3) v(ready3) v(phi2)
 
 * SEARCH SETTINGS

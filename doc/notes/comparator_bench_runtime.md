@@ -22,5 +22,5 @@ One sample now takes 34 s of CPU run alone, and the 30-sample run with two jobs 
 
 **Third change.** The plates now track through the bootstrap's plate switches, so each input pair of the bench drives its comparator through a bootstrap pair, and the stage's clock generator makes the clocks. The bench grew from about 260 to about 480 transistors, and a trial from about 210 to about 460 time points, most of them at the clock generator's edges and the boost. One sample at typ took 9.4 s of CPU before and 36 s after (`signoff sim signoff/stage.toml comparator_threshold --corner typ --samples 4 -j 1`, 143 s for four samples; `--samples 2` on the previous tree, 18.9 s for two). The 30 samples of CI will take about 18 CPU-minutes in place of about 5 run alone.
 - The search starts +-16 mV around the nominal threshold moved out by 3.6%, where the plate switches' pedestal puts it at typ. Centred on the nominal threshold, most comparators widened their search, and a sample took 10 to 11 trials in place of 5 to 6.
-- reltol 1e-3 in the deck would halve the time again (89 s for the same four samples, against 161 s for the same deck at 1e-4 with other runs on the machine), but it moved 6 of the 16 thresholds by one 1 mV step, so the deck keeps the configuration's 1e-4.
+- The deck runs at reltol 1e-3, which halves the time again (89 s for the same four samples, against 161 s for the same deck at 1e-4 with other runs on the machine). It moved 6 of the 16 thresholds by one 1 mV step, the search's own resolution, which we accept to pay for stage_sine in CI's CPU budget.
 - The model bench's threshold_trial (model/decks/threshold_trial.sp) has the same bench and centres its first bracket the same way: 6 rounds and 42.6 s of CPU at typ (`signoff sim signoff/stage.toml model --corner typ -j 1`). Centred on the nominal threshold it took 14 rounds and 109.5 s.
