@@ -21,6 +21,13 @@ xphi1e_late_capacitor phi1e_late_rc vss cap_cmim w=5.5u l=5.5u ; 46 fF, RC 0.3 n
 xphi1e_late_restore phi1e_late_b phi1e_late_rc vdd vss sg13g2_inv_1
 xphi1_gate phi1_raw phi1e_raw_b phi1e_late_b vdd vss sg13g2_nand2_1
 
+* PHI1 SPLIT
+* phi1 and phi1_b part one gate before their drivers, phi1_b's branch through an always-on transmission gate as slow
+* as the inverter on phi1's branch, so both pins turn together. A pin that turns while the other rests kicks it past its rail.
+xphi1_split phi1_split_b phi1_raw vdd vss sg13g2_inv_1
+xphi1_pass_n phi1_raw vdd phi1_pass vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; two thirds of xphi1_split, so phi1_b turns about 20 ps after phi1 (fast_cold)
+xphi1_pass_p phi1_raw vss phi1_pass vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+
 * STROBE AND CLEAR
 * The clear pulse runs from phi1e falling to phi1 falling. The strobe waits one more short RC delay
 * after phi1, so the comparator plates are open and the clear pulse has ended when it rises.
@@ -43,8 +50,12 @@ xphi2_gate phi2_raw_b clock_b_late phi1_gone vdd vss sg13g2_nand2_1
 xphi2e_gate phi2e_raw_b clock_b phi1_gone vdd vss sg13g2_nand2_1
 
 * DRIVERS
-xphi1_drive phi1_b phi1_raw vdd vss sg13g2_inv_4 ; two bootstraps and four comparators
-xphi1_restore phi1 phi1_b vdd vss sg13g2_inv_4
+xphi1_drive phi1 phi1_split_b vdd vss sg13g2_inv_4 ; two bootstraps and the core, about 110 fF
+xphi1_b_drive phi1_b phi1_pass vdd vss sg13g2_inv_4 ; two bootstraps and the core, about 130 fF
+* Each driver's input edge kicks its own pin 9 to 12 mV past the rail it rests on before the pin turns (fast_cold).
+* A resistor between the pins sets both far enough inside the rails that the kicks leave 6.7 mV to spare (slow_cold,
+* 1.32 V), for 87 uW at 1.32 V. At 30 kohm only 0.8 mV was left.
+xphi1_hold phi1 phi1_b vss rppd w=0.5u l=38.5u b=0 ; 20 kohm at 260 ohm/sq
 xphi1e_drive phi1e phi1e_raw_b vdd vss sg13g2_inv_4 ; summing-node switches
 xphi1e_restore phi1e_b phi1e vdd vss sg13g2_inv_1 ; the pn latches only
 xphi2_drive phi2 phi2_raw_b vdd vss sg13g2_inv_4 ; flip-around switches, comparators, decoder
@@ -55,8 +66,10 @@ xphi2e_drive phi2e phi2e_raw_b vdd vss sg13g2_inv_4 ; leaves the stage
 xw_clock clock vss cparasitic c=3f
 xw_phi2_late phi2_late vss cparasitic c=2f
 xw_phi1_gone phi1_gone vss cparasitic c=2f
-xw_phi1 phi1 vss cparasitic c=20f ; about 150 um to both bootstraps and the comparators
-xw_phi1_b phi1_b vss cparasitic c=20f
+xw_phi1 phi1 vss cparasitic c=15f ; about 100 um to both bootstraps
+xw_phi1_b phi1_b vss cparasitic c=15f
+xw_phi1_split_b phi1_split_b vss cparasitic c=1f
+xw_phi1_pass phi1_pass vss cparasitic c=1f
 xw_phi1e phi1e vss cparasitic c=10f
 xw_phi1e_b phi1e_b vss cparasitic c=10f
 xw_phi2 phi2 vss cparasitic c=20f

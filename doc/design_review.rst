@@ -176,11 +176,13 @@ shown on that netlist, with the run that covers it now.
    * - 21
      - bootstrap_stress read 1.3525 V at fast_cold against the project's own 1.32 V row.
      - moderate
-     - Not mended after three attempts. The overshoot is on the clock pins themselves (the driving
-       inverter's own kick above vdd); series resistors on them made it worse (1.372 and 1.391 V), and
-       clock pins held inside the rails left 1.3272 V at slow_cold, where the sampling switch's gate
-       crosses vin + Vt near 1.329 V. The row stands in ``signoff/pending`` as out of reach at a 1.32 V
-       supply, with its best figure (notes on the clock overshoot and on the third attempt).
+     - Not mended after four attempts. The fourth runs the bench on clockgen with the drawn core and
+       the comparator plates, interpolates every crossing, shields the core's phi1 tracks and holds
+       phi1 and phi1_b inside the rails with split drivers and a resistor between the pins. The plate
+       switches' gate-bulk crossing at vin = 0.9 V (1.3599 V at slow_cold) and the connect node's dip
+       at fast_cold (1.3487 V) still miss the row. An isolated well met the row at every corner but is
+       not adopted, since the kit's isolbox model stops stage_ramp at reltol 1e-3. The row stands in
+       ``signoff/pending`` (notes on the fourth attempt and on the isolated well).
      - bootstrap_stress at every corner, and its own row at slow_cold with vdd = 1.32 V.
    * - 22
      - The vcmi reservoir, five cap_cmim of 75 um square (42 pF, about 28,000 um2), was ten times the

@@ -100,8 +100,11 @@ def extent(cell, layer):
 # Every net between the rows has one Metal4 track in the channel. Row A (PMOS) reaches its tracks on
 # Metal3 from above, row B (NMOS, and the caps and resistors beside the array) on Metal5 from below,
 # so the two never cross on one layer.
+# phi1 and phi1_b each run between vss shields, since a clock kicked past a rail puts vdd plus the kick
+# across the bootstrap's clocked devices.
 TRACKS = [
-    "phi1e_b", "phi1e", "vcmi", "phi2", "phi2_b", "phi1", "phi1_b", "cf_p", "outp", "vss", "outn",
+    "phi1e_b", "phi1e", "vcmi", "phi2", "phi2_b", "shield_phi2_b", "phi1", "shield_phi1", "phi1_b",
+    "shield_phi1_b", "cf_p", "outp", "vss", "outn",
     "cf_n", "drive_p", "drive_n", "load_p", "load_n", "load_control", "control_low",
     "control", "reference_low", "reference", "refresh_control_p", "refresh_control_n",
     "refresh_output_p", "refresh_output_n", "comp_p", "comp_n", "first_p", "first_n",
@@ -751,6 +754,15 @@ def main():
     # The switch tracks under the stems end as far past the sumn stem as they start before the sump stem.
     for net in ("phi1e", "vcmi"):
         track_reach[net].append(snap(sump_x + sumn_x - min(track_reach[net])))
+    # clock shields, tied to the vss bus lines
+    shields = [net for net in TRACKS if net.startswith("shield_")]
+    clocks = [x for net in ("phi2_b", "phi1", "phi1_b") for x in track_reach[net]]
+    for net in shields:
+        for index in range(3):
+            x = BUS_LEFT + (index + 0.5) * BUS_PITCH
+            drop(x, track_y[net])
+            track_reach[net].append(x)
+        track_reach[net].append(max(clocks))
     for net in TRACKS:
         reach = track_reach[net] or [ARRAY_LEFT, ARRAY_LEFT + 3.0]
         box(METAL4, min(reach) - 0.3, track_y[net] - 0.13, max(reach) + 0.3, track_y[net] + 0.13)

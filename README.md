@@ -49,13 +49,13 @@ The rows below are the specification's, with the worst case over the corners or 
 | setup and hold slack at the slow corner, 5% derate | 0 ns | 44.43 ns, 0.310 ns | | routed logic | cal_flow |
 | setup and hold slack at the fast corner, 5% derate | 0 ns | 44.65 ns, 0.099 ns | | routed logic | cal_flow |
 | route_violations | 0 | 0 | | routed logic | cal_flow |
-| bootstrap_stress, the project's own row | 1.32 V | 1.3525 V, not met | fast_cold | schematic | bootstrap_stress, four corners |
-| bootstrap_stress at slow_cold and 1.32 V, own row | 1.32 V | 1.3727 V, not met | slow_cold, 1.32 V | schematic | bootstrap_stress |
+| bootstrap_stress, the project's own row | 1.32 V | 1.3599 V, not met (signoff sim on the fourth attempt's bench) | slow_cold | schematic, extracted core | bootstrap_stress, four corners |
+| bootstrap_stress at slow_cold and 1.32 V, own row | 1.32 V | 1.3548 V, not met (signoff sim on the fourth attempt's bench) | slow_cold, 1.32 V | schematic, extracted core | bootstrap_stress |
 | DRC, LVS of the drawn core | 0 errors, match | 0 errors, 171 devices and 27 ports match | | layout | signoff/mdac_core.toml |
 
-All five planted faults were caught: the bias start-up branch left unconnected (two rows), the decoder's PN outputs wired in the wrong order (model_gain), the calibration reading the previous conversion's P (logic_bench), and in the core's own configuration the stems cut off the input gates (LVS). bootstrap_stress stays unmet after three attempts and is listed as out of reach at a 1.32 V supply, with the reasons in `signoff/pending` and the note on the third attempt. The SFDR stretch row is unmet on 3 of its 10 samples, because the plan's foreground measurement of the D, S and PN steps is not built; `signoff/pending` says why.
+All five planted faults were caught: the bias start-up branch left unconnected (two rows), the decoder's PN outputs wired in the wrong order (model_gain), the calibration reading the previous conversion's P (logic_bench), and in the core's own configuration the stems cut off the input gates (LVS). bootstrap_stress stays unmet after four attempts, with the reasons in `signoff/pending` and the note on the fourth attempt: the clock pins now stay inside the rails, and what is left is the plate switches' gate-bulk voltage as their channel disappears at 1.2 Vref overrange and the connect node's dip at fast_cold. An isolated well met the row but its kit model stops the whole-stage transient, so it is not adopted. Its two rows were run again with `signoff sim` on the fourth attempt's bench, and the rest of this table was not. The SFDR stretch row is unmet on 3 of its 10 samples, because the plan's foreground measurement of the D, S and PN steps is not built; `signoff/pending` says why.
 
-The layout of the core (`make layout-plot`, from build/gds/mdac_core.gds), 205.7 um by 155.1 um:
+The layout of the core (`make layout-plot`, from build/gds/mdac_core.gds), 205.7 um by 156.6 um:
 
 ![Layout of the MDAC core](doc/mdac_core_layout.png)
 
@@ -108,7 +108,7 @@ A whole-stage conversion first cost about 31 s of CPU, and the sign-off run took
 | comparator_threshold | 30 samples at typ | 0.1 to 0.7 min | 11.6 min |
 | ota_loop | 4 corners | 0.2 to 0.3 min | 1.1 min |
 | bias_startup | 4 corners | 0.7 to 0.8 min | 3.0 min |
-| bootstrap_stress | 4 corners and the 1.32 V row | 1.1 min | 5.5 min |
+| bootstrap_stress | 4 corners and the 1.32 V row | 0.9 to 1.2 min of CPU a run in `signoff sim`, two at once | about 5.3 min |
 | model | 4 corners, two ngspice runs at once | 1.6 to 2.0 min | 7.4 min |
 | model_mismatch | 10 samples at typ | 0.2 to 0.9 min | 3.9 min |
 | cal_bench, cal_reset | once | 0.7 min | 0.7 min |

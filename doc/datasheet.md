@@ -99,8 +99,8 @@ Every figure below comes from one whole `.ci/run` in a fresh clone of commit 16f
 | setup and hold slack, slow corner, 5% derate | 0 ns | 44.43 ns, 0.310 ns | | slow Liberty | routed logic | cal_flow |
 | setup and hold slack, fast corner, 5% derate | 0 ns | 44.65 ns, 0.099 ns | | fast Liberty | routed logic | cal_flow |
 | route_violations | 0 | 0 | | | routed logic | cal_flow |
-| bootstrap_stress, the project's own row | 1.32 V | 1.3525 V, not met | -0.033 V | fast_cold | schematic | bootstrap_stress |
-| bootstrap_stress at slow_cold and 1.32 V, own row | 1.32 V | 1.3727 V, not met | -0.053 V | slow_cold, 1.32 V | schematic | bootstrap_stress |
+| bootstrap_stress, the project's own row | 1.32 V | 1.3599 V, not met (signoff sim, fourth attempt) | -0.040 V | slow_cold | schematic, extracted core | bootstrap_stress |
+| bootstrap_stress at slow_cold and 1.32 V, own row | 1.32 V | 1.3548 V, not met (signoff sim, fourth attempt) | -0.035 V | slow_cold, 1.32 V | schematic, extracted core | bootstrap_stress |
 | DRC and LVS of the drawn core | 0 errors, match | 0 errors, match | | | layout | signoff/mdac_core.toml |
 
 The model rows at each corner:

@@ -38,4 +38,6 @@ The first four columns are the cell as it stands, from `signoff sim signoff/stag
 - clock levels at the bootstrap held inside vss and vdd by more than the drivers' overshoot, for instance final clock drivers on their own rails;
 - phi1 and phi1_b edges aligned at track start, or the kick of phi1_b's fall on the bottom plate and the gate cancelled by a net that moves with it.
 
-The same cause sets the crossings at 1.32 V, 1.3727 V with slow devices at 0 C and 1.3502 V with fast devices and slow passives (see the corner crossings).
+The same cause set the crossings at 1.32 V, 1.3727 V with slow devices at 0 C and 1.3502 V with fast devices and slow passives (see the corner crossings).
+
+The fourth attempt holds both pins inside the rails with split drivers, a resistor between the pins and shielded tracks in the core (note on the fourth attempt).

@@ -1,12 +1,13 @@
 # Bootstrapped input switch
 
-One cell a side. Two NMOS switches (10 um / 0.32 um each) share a boosted gate and connect vin to the Cs bottom plate (outs) and the Cf bottom plate (outf) while phi1 is high. A 0.7 pF cap_cmim (xc_boost) is charged to vdd while phi1 is low and is put between vin and the gate while phi1 is high, which gives the switches a gate-source voltage of 0.84 to 0.88 vdd at every input level.
+One cell a side. Six NMOS switches share one boosted gate while phi1 is high: two of 10 um / 0.32 um connect vin to the Cs bottom plate (outs) and the Cf bottom plate (outf), and four of 4 um / 0.3 um connect it to the four comparator plates of that side. A 0.7 pF cap_cmim (xc_boost) is charged to vdd while phi1 is low and is put between vin and the gate while phi1 is high, which gives the switches a gate-source voltage of 0.84 to 0.88 vdd at every input level.
 
-- The gate is precharged from vdd through xmn_precharge and the cascode xmn_cascode at the start of track. This turns xmn_input on before the boost capacitor is connected, so the bottom plate is held by the input and stays within 16 mV of ground while the capacitor charges the gate.
+- The gate is precharged from vdd through xmn_precharge and the cascode xmn_cascode at the start of track. This turns xmn_input on before the boost capacitor is connected, so the bottom plate is held by the input while the capacitor charges the gate.
 - xmp_connect puts the top plate on the gate. Its gate (connect) is pulled to the bottom plate through xmn_follow once xmn_input conducts, and through the weak xmn_start from the clock edge, which speeds the slow corners. xmn_follow_cascode keeps the kicks on connect away from xmn_follow.
 - The bottom plate reaches the input through a transmission gate on phi1 and xmn_input. The transmission gate opens on the phi1 edge, so the input is cut off from the bottom plate before xmn_ground pulls it down.
 - At the end of track the gate is discharged into the bottom plate through the cascode. The charge that leaves the top plate then goes back into the bottom plate, so the bottom plate is not pushed below ground.
-- Every device that passes the input has L = 0.3 um or more (0.32 um for the two switches). The threshold is about 0.11 V lower than at L = 0.13 um (mos_slow_cold), which keeps the gate-bulk voltage under 1.32 V as the channel disappears at vin = 0.9 V.
+- Every device that passes the input has L = 0.3 um or more (0.32 um for the two switches), for a lower threshold as the channel disappears at vin = 0.9 V.
+- phi1 and phi1_b come from clockgen's split drivers with a 20 kohm resistor between them, which holds both pins inside the rails (note on the clock pins' own kicks).
 
 ## Ports
 
@@ -15,6 +16,7 @@ One cell a side. Two NMOS switches (10 um / 0.32 um each) share a boosted gate a
 | vin | in | input, vcm +- 0.3 V including overrange |
 | outs | out | Cs bottom plate (0.5 pF) |
 | outf | out | Cf bottom plate (0.5 pF) |
+| plate0 ... plate3 | out | comparator plates (0.21 pF each), on the ladder taps in phase 2 |
 | phi1, phi1_b | in | track while phi1 is high |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
@@ -22,33 +24,23 @@ The internal nets gate and top keep their names, since the ota_loop bench reads 
 
 ## Results
 
-benches/bootstrap_stress.sp drives both sides with 100 Ohm sources and 100 ps clock edges, loads each output with 0.5 pF to a 0.3 V node, and runs three full-scale tracks (each side vcm +- 0.25 V) and three 1.2 Vref overrange tracks (vcm +- 0.3 V). Input steps take 20 ns, still four times the slew of a full-scale 5 MHz sine. Three probe copies on their own clock pass 50 uA into 5 kOhm at vin = 0.35, 0.6 and 0.85 V for the switch resistance. Schematic with estimated wiring, one run per corner.
+benches/bootstrap_stress.sp drives both sides with 100 ohm sources, and makes phi1 and phi1_b with the clockgen cell from a bench clock through 50 ohm. Each side loads the drawn core (Cs, Cf and the core's clock load with its couplings, with its bias cell and 0.5 pF on each output), four plates of 0.21 pF that sit on the ladder's taps through the comparators' tap switches in phase 2, and the sub-DAC switches, which put Cs and Csh on the reference of the input's sign in phase 2 from a bench decision. It runs a warm-up track and then three full-scale tracks (vcm +- 0.25 V) and three 1.2 Vref overrange tracks (vcm +- 0.3 V). Input steps take 20 ns. Every crossing into or out of inversion is interpolated. Switch resistance is xmn_sample's channel conductance 0.5 ns before the sampling instant. Schematic bootstrap and clockgen, extracted core, from `signoff sim signoff/stage.toml bootstrap_stress --corner CORNER -j 1` (the 1.32 V column from `--corner slow_cold --at vdd=1.32`).
 
-| figure | typ | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|
-| terminal_v_max (V) | 1.260 | 1.271 | 1.314 | 1.328 |
-| terminal_channel_v_max (V, gs gd ds) | 1.260 | 1.167 | 1.189 | 1.328 |
-| gate_bulk_off_v_max (V) | 1.257 | 1.271 | 1.314 | 1.324 |
-| ron_low_ohm (vin 0.35 V) | 136 | 197 | 151 | 109 |
-| ron_mid_ohm (vin 0.6 V) | 142 | 205 | 159 | 113 |
-| ron_ohm (vin 0.85 V) | 151 | 221 | 172 | 118 |
-| settle_ns (12 bits of a 0.5 V step, from phi1 rising) | 3.0 | 4.1 | 3.9 | 2.3 |
-| input_kick_mv (largest input step after opening) | 21 | 13 | 14 | 31 |
-| CPU (s) | 68 | 55 | 60 | 67 |
+| figure | typ | slow_hot | slow_cold | slow_cold, 1.32 V | fast_cold |
+|---|---|---|---|---|---|
+| terminal_v_max (V) | 1.2914 | 1.3211 | 1.3599 | 1.3548 | 1.3487 |
+| terminal_channel_v_max (V, gs gd ds) | 1.2235 | 1.1081 | 1.1459 | 1.3458 | 1.3487 |
+| gate_bulk_off_v_max (V) | 1.2914 | 1.3211 | 1.3599 | 1.3548 | 1.3200 |
+| clock_outside_mv (worst excursion past a rail) | -9.4 | -13.8 | -12.6 | -6.7 | -7.4 |
+| ron_low_ohm, ron_ohm, ron_overrange_ohm (vin 0.35, 0.85, 0.9 V) | 146, 168, 170 | 211, 250, 254 | 163, 197, 200 | 119, 135, 136 | 116, 129, 131 |
+| settle_ns (12 bits of a 0.5 V step, from phi1 rising) | 5.1 | 7.9 | 8.2 | 5.0 | 3.9 |
+| input_kick_mv (largest input step after opening) | 16 | 10 | 11 | 18 | 23 |
+| phi1_lag_ns (phi1 falling after phi1e) | 0.62 | 0.91 | 0.94 | 0.67 | 0.45 |
 
-terminal_v_max misses 1.32 V by 8 mV at fast_cold and is met at the other three corners. At fast_cold the excess comes from the bench clock and from the bottom plate at track start:
-
-- The devices on phi1 couple the discharge node and the input node back into the clock net, which rises 4 mV above vdd at track start and falls 5.5 mV below ground at its end through the 100 Ohm clock source.
-- At track start with vin = 0.3 V the bottom plate dips about 5 mV below ground while the boost capacitor charges the gate. xmn_start, between phi1 and the bottom plate, then sees 1.328 V.
-- Every device whose figure involves neither a clock net nor the bottom plate stays at or under 1.3204 V (the gate dips 0.4 mV below ground while an input step couples into it), and the boosted ones under 1.315 V.
-
-At slow_cold the figure is the gate-bulk voltage of xmn_sample as the gate falls through vin + Vt at vin = 0.9 V. With L = 0.3 um switches it read 1.3202 V at slow_cold and 1.3255 V at fast_cold, with L = 0.35 um 1.303 V and 1.336 V.
-
-## Input kick
-
-As track ends the channel charge of the two switches leaves on the input line. With 100 Ohm sources the input pin steps by up to 31 mV for about 0.15 ns (fast_cold), about 10 mV of it before phi1 has fallen below 0.4 V. The comparators sample the same line on the same phi1 edge, so part of this step reaches their thresholds. It is signal dependent.
+The row is met at typ only (note on the fourth attempt). At slow_hot and slow_cold the figure is the gate-bulk voltage of the plate switches as their gate falls through vin + Vt at vin = 0.9 V, and at fast_cold vdd to the connect node, which dips 29 mV below ground as track starts.
 
 ## Not done
 
-- No mismatch run and no run at the crossings of the specification's ranges.
+- The project's 1.32 V row is not met (note on the fourth attempt).
+- No mismatch run. The corner crossings of the specification's ranges were run for the earlier bench only (doc/crossings.md).
 - The terminal figure judges a device's channel as inverted when both its gate-source and gate-drain exceed the threshold that PSP reports for it at that instant. Weak inversion counts as not inverted.

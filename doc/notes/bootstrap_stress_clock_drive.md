@@ -4,4 +4,4 @@
 
 **Cause.** The inverter edges are faster than the resistive source's, and the boosted gate overshoots as the switch turns off. This is not mended yet.
 
-**Fix.** None yet: the row stays in signoff/pending with 1.3525 V as its best figure. The inverter drive stays in the bench, because it is what the stage does. The second attempt and its cause are in the note on bootstrap stress from the clock pins' own overshoot.
+**Fix.** The bench now makes its clocks with clockgen itself, and clockgen holds phi1 and phi1_b inside the rails (note on the fourth attempt). The second attempt and its cause are in the note on bootstrap stress from the clock pins' own overshoot.

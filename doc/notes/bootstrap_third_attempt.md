@@ -19,6 +19,6 @@ The switch resistance read up to 0.8% higher and the resistor between the pins c
 **Why the row stays out of reach.**
 
 - At fast_cold vdd is the row's limit. xmn_cascode and xmn_follow_cascode have their gates on vdd and their bulk on vss, so their gate-bulk figure equals vdd, and any driver held at a rail through a finite on-resistance is kicked outward at the start of its edge by its own gate-drain capacitance and by every coupled net.
-- At slow_cold the figure is the gate-bulk voltage of xmn_sample as its gate falls through vin + Vt at vin = 0.9 V. PSP gives Vt = 0.435 V there, so the crossing lies near 1.329 V whatever the clocks do. The bench reads the first time point after it, so 1.3158 V and 1.3272 V are the same crossing sampled differently. A lower threshold needs a longer channel, paid for in switch resistance.
+- At slow_cold the figure is the gate-bulk voltage of xmn_sample as its gate falls through vin + Vt at vin = 0.9 V. PSP gives Vt = 0.435 V there, so the crossing lies near 1.329 V whatever the clocks do. The bench then read the first time point after it, so 1.3158 V and 1.3272 V were the same crossing sampled differently; interpolated, it reads 1.3265 V (note on the fourth attempt). A lower threshold needs a longer channel, paid for in switch resistance.
 
-**Outcome.** The cells stay as they were: the third attempt's worst figure (1.3272 V) still misses the row, it costs 75 uW and moves the phi1 edges by 0.1 ns, and it was not run through a whole sign-off run. The row stays in signoff/pending with its three attempts. Shielding the clock lines in the core's layout would remove most of the coupling at its source and is the next thing to try.
+**Outcome.** The cells stay as they were: the third attempt's worst figure (1.3272 V) still misses the row, it costs 75 uW and moves the phi1 edges by 0.1 ns, and it was not run through a whole sign-off run. The row stayed in signoff/pending with its three attempts. The fourth attempt shielded the clock lines in the core's layout and adopted a clock drive that holds the pins inside the rails (note on the fourth attempt).
