@@ -34,7 +34,8 @@ covers it.
      - moderate
      - The SR latches are cleared by a pulse at the sampling edge, before the strobe, and each switch
        group closes on phi2 and its comparators' latched decisions, both low until they decide.
-     - stage_ramp, whose points alternate with conversions at the two extreme codes.
+     - stage_ramp, in which 6 of the 16 measured points follow a conversion at an extreme code (D + S
+       of -2 or +2); the others follow a code of -1, 0 or +1.
    * - 4
      - The 3Vref/4 comparators ran a signal pair against a threshold pair 187.5 mV apart, raising the
        threshold sigma by 35 to 40%.
