@@ -15,10 +15,10 @@ xphi2_off phi2_off phi2 phi2_late vdd vss sg13g2_nor2_1 ; taken at the driven ph
 xphi1e_gate phi1e_raw_b clock phi2_off vdd vss sg13g2_nand2_1
 
 * PHI1
-* phi1 falls about 0.7 ns after phi1e and rises with it, so the bottom plates open after the top plates
-xphi1e_late_resistor phi1e phi1e_late_rc vss rppd w=0.5u l=12.5u b=0 ; 6.6 kohm
-xphi1e_late_capacitor phi1e_late_rc vss cap_cmim w=5.5u l=5.5u ; 46 fF, RC 0.3 ns
-xphi1e_late_restore phi1e_late_b phi1e_late_rc vdd vss sg13g2_inv_1
+* phi1 falls four gates after phi1e and rises with it, so the bottom plates open after the top plates.
+* No RC is added: every 0.1 ns between the top plates opening and the comparator plates opening costs
+* 1.3 mV of decision error at +-Vref/4 on a full-scale input at Nyquist.
+xphi1e_late_restore phi1e_late_b phi1e vdd vss sg13g2_inv_1
 xphi1_gate phi1_raw phi1e_raw_b phi1e_late_b vdd vss sg13g2_nand2_1
 
 * PHI1 SPLIT
