@@ -22,11 +22,14 @@ rwide_source wide_source wide_data 200
 xwide_launch pn_wide launch_clock wide_data vdd_bench 0 launch_register
 
 * CLOCK
-* The flat corners from 1 to 7 ns after the falling edge are breakpoints that keep the time step
-* short over the strobe edge, the phi2 edge and on the first steps after the pause at 6 ns. A search trial leaves a
-* comparator within 1 mV of its threshold, and at reltol 1e-3 the late decision at that edge, or the
-* first step after a pause, stopped mismatch samples with 'timestep too small'.
-vclock clock_source 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 51.0n 0 51.2n 0 51.4n 0 51.6n 0 51.8n 0 52.0n 0 52.2n 0 52.4n 0 52.6n 0 52.8n 0 53.0n 0 53.2n 0 53.4n 0 53.6n 0 53.8n 0 54.0n 0 54.2n 0 54.4n 0 54.6n 0 54.8n 0 55.0n 0 55.2n 0 55.4n 0 55.6n 0 55.8n 0 56.0n 0 56.2n 0 56.4n 0 56.6n 0 56.8n 0 57.0n 0 99.9n 0 100n {vdd}) r=0
+* The flat corners every 0.2 ns from 1 to 7 ns after the falling edge, and every 0.2 ns from 0.6 to 3 ns
+* and 0.4 ns from 3.2 to 6.8 ns after the rising edge, are breakpoints that keep the time step short over
+* the strobe and phi2 edges and over the start of track. Without them the whole-stage transient at
+* reltol 1e-3 stopped with 'timestep too small' on vdd_stage at one of those edges at one corner or
+* another. Here they also cover the first steps after the pause at 6 ns: a search trial leaves a
+* comparator within 1 mV of its threshold, and its late decision, or the first step after a pause,
+* stopped mismatch samples.
+vclock clock_source 0 pwl(0 {vdd} 0.6n {vdd} 0.8n {vdd} 1.0n {vdd} 1.2n {vdd} 1.4n {vdd} 1.6n {vdd} 1.8n {vdd} 2.0n {vdd} 2.2n {vdd} 2.4n {vdd} 2.6n {vdd} 2.8n {vdd} 3.0n {vdd} 3.2n {vdd} 3.6n {vdd} 4.0n {vdd} 4.4n {vdd} 4.8n {vdd} 5.2n {vdd} 5.6n {vdd} 6.0n {vdd} 6.4n {vdd} 6.8n {vdd} 50n {vdd} 50.1n 0 51.0n 0 51.2n 0 51.4n 0 51.6n 0 51.8n 0 52.0n 0 52.2n 0 52.4n 0 52.6n 0 52.8n 0 53.0n 0 53.2n 0 53.4n 0 53.6n 0 53.8n 0 54.0n 0 54.2n 0 54.4n 0 54.6n 0 54.8n 0 55.0n 0 55.2n 0 55.4n 0 55.6n 0 55.8n 0 56.0n 0 56.2n 0 56.4n 0 56.6n 0 56.8n 0 57.0n 0 99.9n 0 100n {vdd}) r=0
 rclock clock_source clk 50
 
 .control

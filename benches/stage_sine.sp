@@ -20,11 +20,12 @@ xenable_level pn_en vdd_bench 0 sg13g2_tiehi
 xwide_level pn_wide vdd_bench 0 sg13g2_tielo
 
 * CLOCK
-* The flat corners every 0.2 ns from 1 to 7 ns after the falling edge and from 0.6 to 3 ns after the
-* rising edge are breakpoints that keep the time step short over the strobe and phi2 edges and over
-* the start of track. Without them the transient at reltol 1e-3 stopped with 'timestep too small' on
-* vdd_stage at the phi2 edge at slow_cold, and at the start of track at typ and fast_cold.
-vclock clock_source 0 pwl(0 {vdd} 0.6n {vdd} 0.8n {vdd} 1.0n {vdd} 1.2n {vdd} 1.4n {vdd} 1.6n {vdd} 1.8n {vdd} 2.0n {vdd} 2.2n {vdd} 2.4n {vdd} 2.6n {vdd} 2.8n {vdd} 3.0n {vdd} 50n {vdd} 50.1n 0 51.0n 0 51.2n 0 51.4n 0 51.6n 0 51.8n 0 52.0n 0 52.2n 0 52.4n 0 52.6n 0 52.8n 0 53.0n 0 53.2n 0 53.4n 0 53.6n 0 53.8n 0 54.0n 0 54.2n 0 54.4n 0 54.6n 0 54.8n 0 55.0n 0 55.2n 0 55.4n 0 55.6n 0 55.8n 0 56.0n 0 56.2n 0 56.4n 0 56.6n 0 56.8n 0 57.0n 0 99.9n 0 100n {vdd}) r=0
+* The flat corners every 0.2 ns from 1 to 7 ns after the falling edge, and every 0.2 ns from 0.6 to 3 ns
+* and 0.4 ns from 3.2 to 6.8 ns after the rising edge, are breakpoints that keep the time step short over
+* the strobe and phi2 edges and over the start of track. Without them the whole-stage transient at
+* reltol 1e-3 stopped with 'timestep too small' on vdd_stage at one of those edges at one corner or
+* another.
+vclock clock_source 0 pwl(0 {vdd} 0.6n {vdd} 0.8n {vdd} 1.0n {vdd} 1.2n {vdd} 1.4n {vdd} 1.6n {vdd} 1.8n {vdd} 2.0n {vdd} 2.2n {vdd} 2.4n {vdd} 2.6n {vdd} 2.8n {vdd} 3.0n {vdd} 3.2n {vdd} 3.6n {vdd} 4.0n {vdd} 4.4n {vdd} 4.8n {vdd} 5.2n {vdd} 5.6n {vdd} 6.0n {vdd} 6.4n {vdd} 6.8n {vdd} 50n {vdd} 50.1n 0 51.0n 0 51.2n 0 51.4n 0 51.6n 0 51.8n 0 52.0n 0 52.2n 0 52.4n 0 52.6n 0 52.8n 0 53.0n 0 53.2n 0 53.4n 0 53.6n 0 53.8n 0 54.0n 0 54.2n 0 54.4n 0 54.6n 0 54.8n 0 55.0n 0 55.2n 0 55.4n 0 55.6n 0 55.8n 0 56.0n 0 56.2n 0 56.4n 0 56.6n 0 56.8n 0 57.0n 0 99.9n 0 100n {vdd}) r=0
 rclock clock_source clk 50
 
 .control

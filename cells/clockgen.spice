@@ -15,11 +15,8 @@ xphi2_off phi2_off phi2 phi2_late vdd vss sg13g2_nor2_1 ; taken at the driven ph
 xphi1e_gate phi1e_raw_b clock phi2_off vdd vss sg13g2_nand2_1
 
 * PHI1
-* phi1 falls four gates after phi1e and rises with it, so the bottom plates open after the top plates.
-* No RC is added: every 0.1 ns between the top plates opening and the comparator plates opening costs
-* 1.3 mV of decision error at +-Vref/4 on a full-scale input at Nyquist.
-xphi1e_late_restore phi1e_late_b phi1e vdd vss sg13g2_inv_1
-xphi1_gate phi1_raw phi1e_raw_b phi1e_late_b vdd vss sg13g2_nand2_1
+* phi1 falls two gates after phi1e and rises with it, so the bottom plates open after the top plates.
+xphi1_gate phi1_raw phi1e_raw_b vdd vss sg13g2_inv_1
 
 * PHI1 SPLIT
 * phi1 and phi1_b part one gate before their drivers, phi1_b's branch through an always-on transmission gate as slow

@@ -518,9 +518,10 @@ def stage_switches(folder, stage=STAGE):
 def gain_stimulus(corner):
     """Input, PN and clock sources of the whole-stage run.
 
-    The clock is a PWL source with flat corners every 0.2 ns from 1 to 7 ns after each falling edge, as
-    in peak_residue: ngspice takes each corner as a breakpoint, which keeps the step short over the strobe
-    and phi2 edges, where reltol 1e-3 otherwise stopped this run with 'timestep too small'.
+    The clock is a PWL source with flat corners as in the stage benches, every 0.2 ns from 1 to 7 ns after
+    each falling edge and from 0.6 to 3 ns after each rising edge, then every 0.4 ns to 6.8 ns: ngspice
+    takes each corner as a breakpoint, which keeps the step short over the strobe and phi2 edges and the
+    start of track, where reltol 1e-3 otherwise stopped whole-stage runs with 'timestep too small'.
     """
     sequence = GAIN_WARM_UP + GAIN_POINTS
     inputs_p, inputs_n, pn_bits = stimulus(sequence)
@@ -530,6 +531,8 @@ def gain_stimulus(corner):
         clock += [(edge, "{vdd}"), (edge + 0.1, 0)]
         clock += [(round(edge + 1.0 + 0.2 * step, 1), 0) for step in range(31)]
         clock += [(edge + 49.9, 0), (edge + 50, "{vdd}")]
+        clock += [(round(edge + 50.6 + 0.2 * step, 1), "{vdd}") for step in range(13)]
+        clock += [(round(edge + 53.2 + 0.4 * step, 1), "{vdd}") for step in range(10)]
     lines = [
         f"vsignal_p signal_p 0 pwl({pwl(inputs_p)})",
         f"vsignal_n signal_n 0 pwl({pwl(inputs_n)})",
