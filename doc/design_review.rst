@@ -264,11 +264,12 @@ against the specification and the changed plan alone.
      - The non-overlap table in the note on the decoder and clock generator: at least 0.89 ns at
        fast_cold and 1.87 ns at slow_cold, from the switch gates opening to phi1e rising.
 
-Review of the benches
----------------------
+Review of the whole stage
+-------------------------
 
-The benches of the whole stage were reviewed against the stage they stand for, once the core was
-drawn.
+The whole stage was reviewed once every row stood on transistors, the extracted core and the model:
+a full-scale sine near Nyquist through the whole stage, the benches against the stage they stand for,
+the logic's tests, and the record against the files.
 
 .. list-table::
    :header-rows: 1
@@ -309,3 +310,180 @@ drawn.
        conversions; the bench clock's flat corners keep the step short over the phi2 edges (note on
        the threshold edges of stage_ramp).
      - stage_ramp at every corner.
+   * - 33
+     - A full-scale coherent sine near 4.7 MHz through the whole stage (extracted core, nominal
+       sample) showed the +-Vref/4 comparators deciding on the input as it was 3 to 6 ns before the
+       MDAC's sampling instant at slow_cold: each comparator plate (about 0.22 pF) tracked through a
+       1 um / 2 um transmission gate of 25 to 57 kOhm at those input levels. At 13.4 mV/ns that is 40
+       to 80 mV of decision error, and with the adverse PN a residue of 0.79 to 0.94 Vref.
+     - serious
+     - The plates track through four NMOS plate switches of 6 um / 0.3 um in each input bootstrap,
+       on the same boosted gate as the sampling switch (a change reviewed before design, lines 42 to
+       50). The plate's time constant is 0.069 to 0.108 ns over 0.3 to 0.9 V at slow_cold, against
+       0.5 to 11 ns before and the sampler's 0.080 to 0.123 ns (note on the comparator design).
+     - ``make plate-study`` at every corner; stage_sine at every corner.
+   * - 34
+     - No transistor bench moved its input: every one held static levels, so the lag above passed
+       every row.
+     - serious
+     - stage_sine converts a -0.5 dBFS sine of 7 cycles in 15 conversions (4.667 MHz) with the
+       calibration's PN through the whole stage at every corner, and prints the peak residue, the
+       decisions against the sample that the MDAC holds, the residue and code error after a fitted
+       gain and sampling delay, the plate tracking of each comparator and the clock edges. Own rows:
+       peak residue 0.8 Vref and code error 2 LSB at every corner, and the tracking row of line 42.
+     - stage_sine at every corner in CI; measure/stage_sine.py with its tests.
+   * - 35
+     - On a seed other than CI's, one of six peak_residue samples at slow_cold stopped with 'timestep
+       too small' at vdd_stage.
+     - moderate
+     - PEAK_SEED_FIX
+     - PEAK_SEED_RUN
+   * - 36
+     - bootstrap_stress was not shown out of reach: the third attempt's clock drive was not adopted,
+       the gate-bulk crossing was read at the first time point after it, and the bench was driven
+       by its own inverters, not clockgen.
+     - moderate
+     - The fourth attempt: clockgen drives the bench with the drawn core, the comparator plates and
+       the sub-DAC as loads, every crossing is interpolated, phi1 and phi1_b come from split
+       drivers with a resistor between the pins, and the core's phi1 tracks are shielded. An
+       isolated well met the row but its kit model stops the whole-stage benches at reltol 1e-3.
+       The row is not met, and the analysis does not show it out of reach (note on the fourth
+       attempt).
+     - bootstrap_stress at every corner and at slow_cold with 1.32 V; the row stands in
+       ``signoff/pending``.
+   * - 37
+     - The reset test could not see a register without reset: the loops that find the top set bit
+       of spread and step_count read an unknown bit as 0, and with the step counter's reset deleted
+       cal_reset still read 0 unknown outputs over 457 samples.
+     - serious
+     - The bit scans use the conditional operator, so an unknown bit reaches g_cal, and the test
+       reads every register of the design at every sample and fails on any unknown bit.
+     - cal_reset (logic_reset row) and the planted fault calibration_step_no_reset, which reads 36
+       unknown outputs and 132 unknown register bits.
+   * - 38
+     - cal_bench never reached g_cal's saturation: with both limits removed it still passed 102 of
+       102 checks.
+     - moderate
+     - Two cases with the stage gain 40% low and 40% high, 2^21 conversions each from reset: g_cal
+       must never pass 1.25 or 0.75 and must end within 0.1% of that limit.
+     - cal_bench (logic_bench row), 106 checks; with both limits removed it fails 2.
+   * - 39
+     - The model's parameter reader took `cs 0.5-12` as 0.5 and `cf 1.2.3` as 1.2, though it claimed
+       that anything that does not parse stops the run.
+     - moderate
+     - A strict number grammar: an optional sign, digits with at most one point, an optional
+       exponent, and nothing after it.
+     - tests/test_model_reader.py, which builds the reader alone in Verilator (18 cases).
+   * - 40
+     - The record claimed things that were not so: a bootstrapped next-stage switch in every bench,
+       every bootstrap terminal pair within 1.32 V, stage_ramp points alternating with extreme codes,
+       hand-written gates in the clock generator and comparators, a 2-core machine inside CI's 120
+       minutes. Notes were stale (CMFB refresh capacitors, crossing runs, 1.328 V, unnamed runs,
+       parameters not yet built), DRC was given as 0 errors without its exceptions, the timing table
+       gave planned edges, and the mismatch model's thresholds and noise went unsaid.
+     - moderate
+     - Lines 3, 13, 17 and 18 and the logic review's preamble say what is so. The notes on the OTA,
+       bias, bootstrap, comparator, calibration and the bracket edge were corrected, with the run
+       behind each figure. The README and datasheet say that antenna and density rules are not run
+       and that the core's configuration simulates no mismatch, the datasheet's timing table gives
+       the edges that stage_sine measures at each corner, and the SFDR stretch row and pending say
+       what a mismatch sample of the model takes from its sample.
+     - Read against the files.
+   * - 41
+     - CI's CPU: a fresh whole run took 35 min 30 s and 217 CPU-minutes on 8 cores shared with other
+       jobs, and 1 h 34 min 38 s on 2 cores, against the README's 23 min, 146 CPU-minutes and 75 to
+       80 minutes expected on 2 cores.
+     - moderate
+     - CPU_FIX
+     - The CPU table in the README, from the whole ``.ci/run`` in a fresh clone.
+
+Review of the boosted comparator plates, the clock stage and stage_sine
+-----------------------------------------------------------------------
+
+The plates of the comparators moved onto boosted switches, phi1 and phi1_b onto one clock stage, and
+a near-Nyquist bench was added. That plan was reviewed before it was designed, against the
+specification and the changed plan alone, with the reviewer's own ngspice runs on the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 42
+     - stage_sine's rows could not catch the fault they guard. At nominal matching the peak row fails
+       only above 43.75 mV of decision error, and in an ideal stage with random phase and PN seed the
+       original 6 ns lag failed it in 36% of draws and a 3 ns lag never. The code row stays blind
+       until the residue reaches Vref.
+     - serious
+     - Each comparator's plate difference at the strobe is fitted against the sample that the MDAC
+       holds, for an offset, a gain error and a lag, and the error at its own threshold is held to
+       25.75 mV, what the 0.8 Vref limit leaves after three times the plan's 6 mV threshold sigma
+       (sine_tracking_error). Three designs were run: 4 um switches with the old strobe read
+       26.9 mV at slow_cold; 6 um switches, the later strobe and the split phi1 drivers 32.9 mV;
+       phi1 two gates after phi1e in place of four gates and an RC, 24.0 mV at slow_cold and 25.0 mV
+       at slow_hot, which meets it (stage_sine runs with ``signoff sim`` on commit 47c9d7b; the CI run is in the README).
+     - stage_sine at every corner; a stage_sine run on the old comparator read 44.7 mV at slow_cold
+       (lag 2.83 ns).
+   * - 43
+     - The CPU budget did not close: four corners of 17 conversions at 12 to 20 s brought CI to 160
+       to 169 CPU-minutes.
+     - moderate
+     - 7 cycles in 15 conversions, reltol 1e-3 with breakpoints at the clock edges (1e-4 moved the
+       code error by 0.07 LSB at slow_cold), comparator_threshold at reltol 1e-3, and the model's
+       threshold search centred as the bench's. The figure is in line 41.
+     - The CPU table in the README.
+   * - 44
+     - The strobe could rise while a plate still tracked: at slow_cold it came up to 245 ps before
+       the last boosted gate fell through vin + Vt, on 8 of 17 conversions.
+     - moderate
+     - The strobe waits an RC of 1.2 ns after phi1_b (152 fF in place of 24 fF).
+     - ``make plate-study`` (design/plate_study/strobe_timing.sp) at slow_cold and fast_cold; the
+       note on the strobe while the plates tracked.
+   * - 45
+     - The plate switches break the 1.32 V rule: their narrower channel has Vt 0.464 V at ss, 0 C,
+       Vsb 0.9 V, so their gate-bulk voltage at the turn-off crossing at vin = 0.9 V exceeds
+       xmn_sample's; the plate sits on a tap as the gate rises.
+     - moderate
+     - Measured in bootstrap_stress with the plates on the taps through phase 2 and 0.3 to 0.9 V
+       steps. The gate-bulk crossing is what keeps the row open; the isolated well that removes it
+       is not adopted (line 36).
+     - bootstrap_stress at every corner; the row in ``signoff/pending``.
+   * - 46
+     - Four switches load each boosted gate with 31 to 67 fF, and a 2 um switch misses 1 kOhm.
+     - minor
+     - 6 um / 0.3 um, because at 4 um the plate was still 1.27 to 1.38 times slower than the
+       sampler at slow_cold.
+     - ``make plate-study``: 0.83 to 0.91 of the sampler's time constant at every corner and level.
+   * - 47
+     - The turn-off pedestal of the plate switches moves the +-3Vref/4 thresholds outward.
+     - minor
+     - Counted, not cancelled: 2.5 to 4.6% of the input over the corners, -13, -4, +5 and +14 mV on
+       the nominal sample at typ. Both cancellations (cross-coupled capacitors from the other side's
+       boosted gate, or ladder taps scaled by the slope) change a block and are open.
+     - comparator_threshold; stage_sine's tracking fit, which takes the gain error; the note on the
+       plate switch pedestal.
+   * - 48
+     - Two final inverters fed from one node give one polarity, not phi1 and phi1_b.
+     - minor
+     - phi1 and phi1_b split one gate before their drivers, an inverter on one branch and an
+       always-on transmission gate on the other, with a 20 kOhm resistor between the pins.
+     - bootstrap_stress (phi1_skew_ps, clock_outside_mv) at every corner.
+   * - 49
+     - A well tied to vin forward-biases the drain junction by up to 0.55 V while the bottom plate is
+       on a reference, and the kit's isolbox model leaves out the vertical NPN.
+     - minor
+     - The well tried is the boost capacitor's bottom plate, which follows vin in track and is on
+       vss in hold: no junction forward by more than 2.9 mV. Not adopted (line 36).
+     - The note on the isolated well.
+   * - 50
+     - The lag figures of the fault disagree with the plate's RC: 0.22 pF times 25 to 57 kOhm is 5.5
+       to 12.5 ns, not 3 to 6 ns.
+     - minor
+     - None needed: the 3 to 6 ns were the lags consistent with every decision of one run, which a
+       first-order RC of changing resistance need not match. The plate study measures the time
+       constant itself: 0.5 to 11 ns over 0.3 to 0.9 V at slow_cold for the old gate.
+     - ``make plate-study``.
