@@ -43,8 +43,11 @@ xcore voutp voutn sump sumn cs_p cs_n cf_p cf_n csh_p csh_n pn_p pn_n pnw_p pnw_
 vinput input_source 0 {vcm}
 rinput_p input_source vinp 50 noisy=0
 rinput_n input_source vinn 50 noisy=0
-xsample_p vinp cs_p cf_p sample_p_plate0 sample_p_plate1 sample_p_plate2 sample_p_plate3 phi1 phi1_b vdd 0 bootstrap
-xsample_n vinn cs_n cf_n sample_n_plate0 sample_n_plate1 sample_n_plate2 sample_n_plate3 phi1 phi1_b vdd 0 bootstrap
+* The plate switches have both ends on the input, as in the next stage below: they load the boosted
+* gate as in a stage and add no noise to the summing nodes. Left on their own plates, the operating
+* point failed at typ on the core with shielded phi1 tracks.
+xsample_p vinp cs_p cf_p vinp vinp vinp vinp phi1 phi1_b vdd 0 bootstrap
+xsample_n vinn cs_n cf_n vinn vinn vinn vinn phi1 phi1_b vdd 0 bootstrap
 
 * SUB-DAC, SHIFT AND PN SWITCHES
 * The stage's own switches and wire loads ($SWITCHES) in the track phase: every DAC gate open, and Csh
