@@ -27,6 +27,7 @@ terminal_v_max (V), from `signoff sim signoff/stage.toml bootstrap_stress --corn
 | before: old bench | 1.2460 | 1.2806 | 1.3141 | 1.3726 | 1.3777 |
 | new bench and shielded core, old clock drive | 1.2907 | 1.3202 | 1.3590 | 1.3542 | 1.3426 |
 | after: split clock drive | 1.2914 | 1.3211 | 1.3599 | 1.3548 | 1.3487 |
+| adopted cells of commit 47c9d7b: 6 um plate switches, phi1 two gates after phi1e | 1.2796 | 1.3089 | 1.3482 | 1.3669 | 1.3667 |
 | split clock drive, keeper, isolated well | 1.2000 | 1.0800 | 1.1511 | 1.3200 | 1.3200 |
 | split clock drive, keeper, longer channels | not run | not run | 1.2890 | 1.4158 | 1.4220 |
 
@@ -44,6 +45,8 @@ After, in detail:
 
 - At slow_hot and slow_cold the figure is the plate switches' gate-bulk voltage as their gate falls through vin + Vt at vin = 0.9 V, now interpolated; xmn_sample's is about 1.327 V at slow_cold. PSP gives Vt = 0.471 V and 0.436 V there (ss, 0 C, Vsb 0.9 V, scratch operating point).
 - At fast_cold the figure is vdd to the connect node (xmp_release, xmn_follow_cascode), which dips 29 mV below ground as track starts. The clock pins stay 7.4 mV inside the rails at their worst, against 13.1 mV outside with the old drive, and the next pairs are vdd to the held gate, 1.3212 V, the dip that the keeper removed.
+
+- With the plate switches widened from 4 to 6 um (note on the comparator design) the boosted gate carries about 30 fF more, and at fast_cold and at slow_cold with 1.32 V the connect node dips about 47 mV below ground as track starts: 1.3667 and 1.3669 V between vdd and connect. The plate switches' gate-bulk crossing at slow_cold reads 1.3482 V, and phi1 now falls 0.12 to 0.27 ns after phi1e (phi1_lag_ns).
 
 ## Why the row is still open
 
