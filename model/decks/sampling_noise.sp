@@ -119,6 +119,10 @@ bcharge charge 0 v = (c_total * (v(sump) - v(sumn)) - c_s * (v(cs_p) - v(cs_n)) 
 vnoise_reference noise_reference 0 dc 0 ac 1
 rnoise_reference noise_reference 0 1k noisy=0
 
+* The bias gets a guess near its running state, as in the stage fixture. Without it the operating point
+* failed in gmin and source stepping at typ, and its transient fallback stopped on some netlists.
+.nodeset v(xbias.nbias)=0.35 v(xbias.pbias)={vdd-0.55} v(xbias.startup)=0
+
 .control
 set num_threads=1
 * KLU breaks .noise in this ngspice.

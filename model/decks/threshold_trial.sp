@@ -60,8 +60,10 @@ xreturn_np bottom_n phi2_b vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.
 
 * CLOCKS
 * As in comparator_threshold: the stage's clock generator from one clock period, phi2 ending at the rising
-* edge at 5 ns and the sampling edge at 55 ns, through the stage fixture's 50 Ohm.
-vclock clock_source 0 pwl(0 0 5n 0 5.1n {vdd} 55n {vdd} 55.1n 0)
+* edge at 5 ns and the sampling edge at 55 ns, through the stage fixture's 50 Ohm. The flat corners every
+* 0.2 ns from 0.6 to 3 ns after the rising edge are breakpoints over the start of track, where the trial
+* stopped with 'timestep too small' on vdd at slow_cold.
+vclock clock_source 0 pwl(0 0 5n 0 5.1n {vdd} 5.6n {vdd} 5.8n {vdd} 6.0n {vdd} 6.2n {vdd} 6.4n {vdd} 6.6n {vdd} 6.8n {vdd} 7.0n {vdd} 7.2n {vdd} 7.4n {vdd} 7.6n {vdd} 7.8n {vdd} 8.0n {vdd} 55n {vdd} 55.1n 0)
 rclock clock_source clk 50
 xclockgen clk phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e strobe clear vdd 0 clockgen
 
