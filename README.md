@@ -128,10 +128,10 @@ Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for
 | bootstrap | cells/bootstrap.spice | bootstrapped NMOS input switch, one a side, driving the Cs and Cf bottom plates and, through four plate switches on the same boosted gate, the comparator plates |
 | ota | cells/ota.spice | two-stage Miller OTA, PMOS input pair at 0.3 V, cascoded first stage, switched-capacitor CMFB |
 | mdac_core | cells/mdac_core.spice | the OTA, the capacitor array (Cs = Cf = Csh = 16 units, Cpn = 2 + 1 units a side, unit 31.25 fF cap_cmim), the summing-node, flip-around and output-reset switches |
-| comparator | cells/comparator.spice | capacitive threshold subtraction ahead of a StrongARM, SR latch and ready flag of kit cells |
+| comparator | cells/comparator.spice | capacitive threshold subtraction ahead of a StrongARM, SR latch and ready flag of kit cells; the plates track the input through the bootstrap's plate switches and sit on the ladder taps in phi2 |
 | ladder | cells/ladder.spice | eight rppd segments from vrefp to vrefn, decoupled taps |
 | decoder | cells/decoder.spice | pn latches closing at the sampling instant, one NAND and one inverter for each DAC, shift and PN control, gated by phi2 and the decided comparator levels |
-| clockgen | cells/clockgen.spice | kit NAND, NOR and inverters with RC delays: phi1, phi1e, phi2, phi2e, strobe and the latch clear |
+| clockgen | cells/clockgen.spice | kit NAND, NOR and inverters with RC delays: phi1, phi1e, phi2, phi2e, strobe and the latch clear; phi1 and phi1_b split one gate before their drivers, with a resistor between the pins |
 | bias | cells/bias.spice | constant-gm reference with an rppd resistor and a start-up branch; iota and vcmi |
 | stage | cells/stage.spice | the blocks wired together, with the DAC, shift and PN switches |
 
