@@ -83,12 +83,12 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Magic, Netgen
 | command | what it does |
 |---|---|
 | `make stage` | the main job: draws and extracts the core, then the whole stage on transistors converts its staircase at typ (`CORNER=slow_hot` for another corner) |
-| `make test` | the tests of the measurement code and the finger merge |
+| `make test` | the tests of the measurement code, the model's parameter reader, the generated stimuli and the finger merge |
 | `make signoff` | every check of `signoff/mdac_core.toml` (DRC, LVS, the extracted loop) and of `signoff/stage.toml` over all corners and mismatch samples |
 | `make sim BENCH=ota_loop CORNER=typ` | one bench at one corner while designing |
 | `make layout`, `make extract`, `make layout-plot` | the core's GDS in build/gds, Magic's netlist with merged fingers in build/extracted, the layout picture |
 | `make couplings` | each summing-node coupling of the extracted core against its mirror |
-| `make tables`, `make stimulus` | regenerate the sizing tables and the stage_ramp stimulus |
+| `make tables`, `make stimulus` | regenerate the sizing tables and the stage_ramp and stage_sine stimuli |
 | `make model-binary` | the real-number model with the calibration logic, built once into build/model/record (Verilator) |
 | `make cal-bench`, `make cal-reset` | the calibration's self-checking bench around the model (`failures = N`) and its Icarus reset test (`unknown_outputs = N`) |
 | `make gcal`, `make gcal-seeds` | g_cal against the model's true gain after 2^23 conversions of a -0.5 dBFS tone with the gain 1% low, for seed 1 or for 30 seeds, at nominal parameters or at those of a model run (`PARAMETERS=build/signoff/stage/spec/model/typ/parameters.txt`) |
