@@ -24,18 +24,27 @@ def logic(levels, vdd):
     return (levels > vdd / 2).astype(int)
 
 
+def thermometer(records, vdd):
+    """Rows of t0..t3 bits, one for each conversion."""
+    return np.column_stack([logic(records[name], vdd) for name in ("t0", "t1", "t2", "t3")])
+
+
 def decisions(records, vdd):
     """D, S and P (+-1) of each conversion from its recorded t0..t3 and pn levels."""
-    bits = [logic(records[name], vdd) for name in ("t0", "t1", "t2", "t3")]
-    dac, shift = decode_all(zip(*bits))
+    dac, shift = decode_all(thermometer(records, vdd))
     return dac, shift, 2 * logic(records["pn"], vdd) - 1
+
+
+def usable(records):
+    """True when the stage stayed in its working state; a failed measurement (999) is refused."""
+    if any(np.any(values == FAILED) for values in records.values()):
+        raise MeasurementError("a measurement failed in the deck (value 999)")
+    return working(records["output_cm"], records["summing_cm"])
 
 
 def evaluate(records, vdd, pn_weight=PN_WEIGHT):
     """Figures of a record, all nan off the working state; the transfer is taken against the reference at the stage's pins."""
-    if any(np.any(values == FAILED) for values in records.values()):
-        raise MeasurementError("a measurement failed in the deck (value 999)")
-    if not working(records["output_cm"], records["summing_cm"]):
+    if not usable(records):
         return {name: float("nan") for name in FIGURES}
     dac, shift, pn = decisions(records, vdd)
     vref = records["reference"]

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.stage_ramp import FAILED, PN_WEIGHT, decisions
+from measure.stage_ramp import FAILED, PN_WEIGHT, decisions, thermometer, usable
 from measure.transfer import (
     BACKEND_HALF_RANGE,
     MeasurementError,
@@ -16,7 +16,6 @@ from measure.transfer import (
     peak_residue_vref,
     read_records,
     run_post,
-    working,
 )
 
 COLUMNS = ("conversion", "vin", "slope", "plate0", "plate1", "plate2", "plate3", "residue", "reference", "t0", "t1", "t2", "t3", "pn", "output_cm", "summing_cm")
@@ -116,13 +115,10 @@ def evaluate(records, vdd, pn_weight=PN_WEIGHT):
     The sample that the MDAC holds is the input at the fitted sampling delay from phi1e. Decisions,
     tracking and code error are judged against it.
     """
-    if any(np.any(values == FAILED) for values in records.values()):
-        raise MeasurementError("a measurement failed in the deck (value 999)")
-    if not working(records["output_cm"], records["summing_cm"]):
+    if not usable(records):
         return {name: float("nan") for name in FIGURES}
     dac, shift, pn = decisions(records, vdd)
     vref = records["reference"]
-    thermometer = np.column_stack([(records[name] > vdd / 2).astype(int) for name in ("t0", "t1", "t2", "t3")])
     pn_fraction = pn_weight / BACKEND_HALF_RANGE
     gain, delay = fit_gain_and_delay(records["residue"], records["vin"], records["slope"], dac, shift, pn, pn_fraction, vref)
     held = records["vin"] + delay * records["slope"]
@@ -132,7 +128,7 @@ def evaluate(records, vdd, pn_weight=PN_WEIGHT):
     tracking, lag = tracking_error(held, records["slope"], plates, vref)
     return {
         "peak_residue_vref": peak_residue_vref(records["residue"], vref),
-        "decision_error_mv": decision_error(held, thermometer, vref) * 1e3,
+        "decision_error_mv": decision_error(held, thermometer(records, vdd), vref) * 1e3,
         "tracking_error_mv": tracking * 1e3,
         "plate_lag_ns": lag * 1e9,
         "residue_error_mv": float(residue_error) * 1e3,
