@@ -336,8 +336,10 @@ the logic's tests, and the record against the files.
      - On a seed other than CI's, one of six peak_residue samples at slow_cold stopped with 'timestep
        too small' at vdd_stage.
      - moderate
-     - PEAK_SEED_FIX
-     - PEAK_SEED_RUN
+     - The whole-stage benches break the step at every clock edge where the solver stopped: every 0.2
+       ns from 1 to 7 ns after each falling edge and from 0.6 to 3 ns after each rising one.
+     - peak_residue with ``--seed 7`` on six samples at slow_cold and at fast_cold, outside CI: all
+       twelve converged (note on peak_residue on another seed).
    * - 36
      - bootstrap_stress was not shown out of reach: the third attempt's clock drive was not adopted,
        the gate-bulk crossing was read at the first time point after it, and the bench was driven
