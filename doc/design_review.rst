@@ -396,7 +396,10 @@ the logic's tests, and the record against the files.
        jobs, and 1 h 34 min 38 s on 2 cores, against the README's 23 min, 146 CPU-minutes and 75 to
        80 minutes expected on 2 cores.
      - moderate
-     - CPU_FIX
+     - stage_sine runs 15 conversions at reltol 1e-3, comparator_threshold runs at reltol 1e-3 (a 1 mV
+       step on 6 of 16 thresholds), and the model's threshold search starts where the plate pedestal
+       puts the thresholds (6 rounds in place of 14). The README gives the range of the runs measured,
+       with the 2-core figure measured on b7d1fd9.
      - The CPU table in the README, from the whole ``.ci/run`` in a fresh clone.
 
 Review of the boosted comparator plates, the clock stage and stage_sine
