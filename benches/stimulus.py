@@ -12,20 +12,32 @@ WARM_UP = [(0.0, 1), (0.0, -1), (0.0, 1)]
 # Test points: each region's ends with the PN sign that drives the residue outward, its centre with the
 # other sign, and mid-scale with both. Successive points lie on opposite sides of mid-scale, so the
 # previous code swings between the halves.
-# Each threshold's outer edge lies 2 mV beyond it, where the residue reaches 5Vref/8 less 4 mV: the
-# comparators' systematic errors (0.5 to 3.5 mV over the corners) all move the thresholds towards
-# mid-scale, away from these points. The inner edges lie 6 mV inside, 2.5 mV clear of the largest
-# error. Full scale is approached to 10 mV.
-OUTER_MARGIN = 0.002
-INNER_MARGIN = 0.006
+# The plate switches' pedestal moves every threshold outward by 2.5% (slow_cold) to 4.6% (fast_cold)
+# of its level, so a fixed point sits at a threshold's edge at one corner only. Each threshold's inner
+# point lies 2 mV inside the least moved threshold, inside at every corner, where the adverse PN takes
+# the residue to about 0.327 V, past 5Vref/8. Its outer point lies 2 mV beyond the most moved one.
+# Full scale is approached to 10 mV.
+EDGE_MARGIN = 0.002
+SHIFT_LEAST = 0.025
+SHIFT_MOST = 0.046
 QUARTER = 0.125
 THREE_QUARTERS = 0.375
+
+
+def outer(threshold):
+    return round(threshold * (1 + SHIFT_MOST) + EDGE_MARGIN, 4)
+
+
+def inner(threshold):
+    return round(threshold * (1 + SHIFT_LEAST) - EDGE_MARGIN, 4)
+
+
 POINTS = [
     (-0.49, 1), (0.49, -1),
-    (-THREE_QUARTERS - OUTER_MARGIN, 1), (THREE_QUARTERS + OUTER_MARGIN, -1),
-    (-THREE_QUARTERS + INNER_MARGIN, -1), (THREE_QUARTERS - INNER_MARGIN, 1),
-    (-QUARTER - OUTER_MARGIN, 1), (QUARTER + OUTER_MARGIN, -1),
-    (-QUARTER + INNER_MARGIN, -1), (QUARTER - INNER_MARGIN, 1),
+    (-outer(THREE_QUARTERS), 1), (outer(THREE_QUARTERS), -1),
+    (-inner(THREE_QUARTERS), -1), (inner(THREE_QUARTERS), 1),
+    (-outer(QUARTER), 1), (outer(QUARTER), -1),
+    (-inner(QUARTER), -1), (inner(QUARTER), 1),
     (-0.4375, -1), (0.4375, 1), (-0.25, 1), (0.25, -1), (0.0, 1), (0.0, -1),
 ]
 
