@@ -23,7 +23,7 @@
 | slow_cold | 0.586 | 0.205 | 0.328 | 125 |
 | fast_cold | 0.246 | 0.075 | 0.328 | 117 |
 
-These are `signoff sim signoff/stage.toml stage_ramp --corner C -j 1` on commit STIMULUS_COMMIT, extracted core, four runs at once. The first version of this fix put the points 2 mV outside and 6 mV inside the nominal thresholds, when the comparators' systematic errors were 0.5 to 3.5 mV toward mid-scale; with the pedestal those outer points converted in the inner regions and the largest residue fell to 0.301 V, which is why they moved again.
+These are `signoff sim signoff/stage.toml stage_ramp --corner C -j 1` on commit 7aa6b53, extracted core, four runs at once. The first version of this fix put the points 2 mV outside and 6 mV inside the nominal thresholds, when the comparators' systematic errors were 0.5 to 3.5 mV toward mid-scale; with the pedestal those outer points converted in the inner regions and the largest residue fell to 0.301 V, which is why they moved again.
 
 The new points stopped the transient at reltol 1e-3 with 'timestep too small' on vdd_stage at slow_hot (0.955 us, 5.0 ns after the sampling edge of the -0.127 V point) and at slow_cold (1.403 us, 3.1 ns after a rising clk edge). Both stops fell at phi2 edges, where the stops of peak_residue fell; we did not trace why the new points bring them. As in peak_residue, the bench clock is a PWL with flat corners every 0.4 ns from 2.4 to 6.8 ns after each edge, whose breakpoints keep the step short over the phi2 edges; the edges themselves are where the pulse put them. Corners every 0.2 ns also passed slow_hot and slow_cold, with 25% more time points than these. The note on the timestep stop at reltol 1e-3 has the tolerance comparison.
 
