@@ -307,7 +307,8 @@ the logic's tests, and the record against the files.
        5Vref/8.
      - moderate
      - The threshold points lie 2 mV outside and 6 mV inside each threshold, in the same 19
-       conversions; the bench clock's flat corners keep the step short over the phi2 edges (note on
+       conversions, moved again around the thresholds as the plate pedestal moves them; the bench
+       clock's flat corners keep the step short over the phi2 edges (note on
        the threshold edges of stage_ramp).
      - stage_ramp at every corner.
    * - 33

@@ -27,7 +27,7 @@ These are `signoff sim signoff/stage.toml stage_ramp --corner C -j 1` on commit 
 
 The new points stopped the transient at reltol 1e-3 with 'timestep too small' on vdd_stage at slow_hot (0.955 us, 5.0 ns after the sampling edge of the -0.127 V point) and at slow_cold (1.403 us, 3.1 ns after a rising clk edge). Both stops fell at phi2 edges, where the stops of peak_residue fell; we did not trace why the new points bring them. As in peak_residue, the bench clock is a PWL with flat corners every 0.4 ns from 2.4 to 6.8 ns after each edge, whose breakpoints keep the step short over the phi2 edges; the edges themselves are where the pulse put them. Corners every 0.2 ns also passed slow_hot and slow_cold, with 25% more time points than these. The note on the timestep stop at reltol 1e-3 has the tolerance comparison.
 
-**Figures.** `signoff sim signoff/stage.toml stage_ramp --corner C -j 1`, on the extracted core. Before is the deck of commit 35dad86 in a scratch configuration (the same deck with the old stimulus); CPU is user time of the whole command on this shared machine, where two runs of one deck at slow_cold took 104 and 157 s; a second figure is a second run.
+**Figures of the first version** (points 2 mV outside and 6 mV inside the nominal thresholds, on the comparators before the plate switches). `signoff sim signoff/stage.toml stage_ramp --corner C -j 1`, on the extracted core. Before is the deck of commit 35dad86 in a scratch configuration (the same deck with the old stimulus); CPU is user time of the whole command on this shared machine, where two runs of one deck at slow_cold took 104 and 157 s; a second figure is a second run.
 
 | corner | code_error_lsb, before | after | residue_error_mv, before | after | largest residue (V), before | after | CPU (s), before | after | time points, before | after |
 |---|---|---|---|---|---|---|---|---|---|---|
