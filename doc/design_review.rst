@@ -306,10 +306,10 @@ the logic's tests, and the record against the files.
      - stage_ramp stopped 10 mV inside every threshold, so its largest residue was 0.2925 V, not
        5Vref/8.
      - moderate
-     - The threshold points lie 2 mV outside and 6 mV inside each threshold, in the same 19
-       conversions, moved again around the thresholds as the plate pedestal moves them; the bench
-       clock's flat corners keep the step short over the phi2 edges (note on
-       the threshold edges of stage_ramp).
+     - In the same 19 conversions, each threshold has a point 2 mV inside the least moved threshold
+       and one 2 mV beyond the most moved, since the plate pedestal moves the thresholds outward by
+       2.5 to 4.6%; the residue reaches 0.328 V at every corner. The bench clock's flat corners keep
+       the step short over the clock edges (note on the threshold edges of stage_ramp).
      - stage_ramp at every corner.
    * - 33
      - A full-scale coherent sine near 4.7 MHz through the whole stage (extracted core, nominal
