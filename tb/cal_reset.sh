@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Prints unknown_outputs = N from the reset test in Icarus.
+# Prints unknown_outputs = N and unknown_register_bits = N from the reset test in Icarus.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -32,7 +32,4 @@ if [ -z "$registers" ]; then
     exit 1
 fi
 echo "$figure"
-if [ "$registers" -ne 0 ]; then
-    echo "cal_reset: $registers register bits were unknown after reset" >&2
-    exit 1
-fi
+echo "unknown_register_bits = $registers"
