@@ -50,11 +50,10 @@ xreturn_np bottom_n phi2_b vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.
 
 * CLOCKS
 * The stage's clock generator from one clock period: the rising edge at 5 ns ends phi2, and the falling
-* edge at 55 ns is the sampling edge. The operating point is taken in phi2. The flat corners every 0.2 ns
-* from 0.6 to 3 ns after the rising edge and from 0.5 to 4.7 ns after the falling edge are breakpoints
-* over the start of track and the strobe, where two of 30 samples stopped with 'timestep too small' on
-* vrefp at reltol 1e-3.
-vclock clock_source 0 pwl(0 0 5n 0 5.1n {vdd} 5.6n {vdd} 5.8n {vdd} 6.0n {vdd} 6.2n {vdd} 6.4n {vdd} 6.6n {vdd} 6.8n {vdd} 7.0n {vdd} 7.2n {vdd} 7.4n {vdd} 7.6n {vdd} 7.8n {vdd} 8.0n {vdd} 55n {vdd} 55.1n 0 55.6n 0 55.8n 0 56.0n 0 56.2n 0 56.4n 0 56.6n 0 56.8n 0 57.0n 0 57.2n 0 57.4n 0 57.6n 0 57.8n 0 58.0n 0 58.2n 0 58.4n 0 58.6n 0 58.8n 0 59.0n 0 59.2n 0 59.4n 0 59.6n 0 59.8n 0)
+* edge at 55 ns is the sampling edge. The operating point is taken in phi2. The flat corners every 0.4 ns
+* from 0.6 to 3 ns after each edge are breakpoints over the start of track and the strobe, where two of
+* 30 samples stopped with 'timestep too small' on vrefp at reltol 1e-3.
+vclock clock_source 0 pwl(0 0 5n 0 5.1n {vdd} 5.6n {vdd} 6.0n {vdd} 6.4n {vdd} 6.8n {vdd} 7.2n {vdd} 7.6n {vdd} 8.0n {vdd} 55n {vdd} 55.1n 0 55.6n 0 56.0n 0 56.4n 0 56.8n 0 57.2n 0 57.6n 0 58.0n 0)
 rclock clock_source clk 50
 xclockgen clk phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e strobe clear vdd 0 clockgen
 

@@ -36,7 +36,7 @@ rclock clock_source clk 50
 save v(vinp) v(vinn) v(voutp) v(voutn) v(vrefp) v(vrefn) v(phi2e) v(pn) v(t0) v(t1) v(t2) v(t3)
 save v(xstage.sump) v(xstage.sumn) v(vcm_in)
 let half = vdd / 2
-let warm_up = 2
+let warm_up = 1
 let span = 0.008
 let resolution = 0.00101
 let margin = 0.001

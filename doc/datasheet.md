@@ -63,15 +63,19 @@ R is the backend word with LSB Vref/2048 over +-Vref. Dout saturates at -2048 an
 
 ## Timing
 
-| time from the falling clk edge | event |
-|---|---|
-| 0 | sampling instant: phi1e falls, pn, pn_en and pn_wide are latched, the comparator latches are cleared |
-| +0.5 ns | phi1 falls, the bootstrapped switches open |
-| about +1 ns | strobe rises |
-| under +2.5 ns | comparators decided (slow_hot) |
-| +3.5 ns | phi2 rises, each switch group closes once its decision is ready |
-| +50 ns | rising clk edge: phi2e falls and the next stage samples the residue; the calibration reads t and launches the next pn |
-| +50.5 ns | phi2 falls; phi1 and phi1e rise 1 ns later |
+The edges below are measured in the whole stage on a full-scale sine (stage_sine, the sign-off run of RUNCOMMIT, extracted core): each is the latest over the 15 conversions, read by interpolation at half supply, from the clk edge at the stage's pin that starts it.
+
+| edge | from | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| phi1e falls: the MDAC's top plates open (sampling instant); pn, pn_en and pn_wide latched, comparator latches cleared | falling clk | 0.243 ns | 0.402 ns | 0.410 ns | 0.164 ns |
+| the sample that the MDAC holds, from the fitted sampling delay | phi1e falling | -0.45 ns | -0.83 ns | -0.79 ns | -0.30 ns |
+| phi1 falls: the bootstrapped switches, and with them the comparator plates, open | falling clk | 0.42 ns | 0.68 ns | 0.683 ns | 0.284 ns |
+| strobe rises | falling clk | 1.75 ns | 2.55 ns | 2.65 ns | 1.27 ns |
+| phi2 rises: each switch group closes once its decision is ready | falling clk | 3.44 ns | 4.79 ns | 4.98 ns | 2.61 ns |
+| phi2e falls: the next stage samples the residue; the calibration reads t and launches the next pn | rising clk | 0.132 ns | 0.202 ns | 0.202 ns | 0.093 ns |
+| phi2 falls; phi1e and phi1 rise after it (that gap is not measured here) | rising clk | 0.91 ns | 1.322 ns | 1.355 ns | 0.67 ns |
+
+The comparator plates stop tracking as the boosted gates fall after phi1, so the comparators decide on the input 0.71 to 1.51 ns later than the sample that the MDAC holds (plate_lag_ns). stage_sine's tracking row holds the decision error that this lag and the plate pedestal leave at each threshold.
 
 ## Results
 

@@ -25,13 +25,13 @@ The bootstrap (cells/bootstrap.spice) carries the plate switches: ports `vin out
 
 ## Operation
 
-Times are after the falling clk edge at slow_cold, from the strobe study below.
+Times are after the falling clk edge.
 
 - phi2 high: the gates are reset to vcm and the plates sit on the taps. The tap switches follow phi2 through two inverters.
 - phi2 falls: the gates float, then the tap switches open. phi1 rises and the boosted gates connect the plates to the input.
-- phi1e falls (+0.45 ns): the MDAC samples on its top plates.
+- phi1e falls (+0.41 ns at slow_cold, +0.16 ns at fast_cold, stage_sine of 47c9d7b): the MDAC samples on its top plates. phi1 follows two gates later (+0.68 and +0.28 ns).
 - phi1 falls, and the boosted gates fall: each plate switch opens as its gate passes vin + Vt, 1.3 to 1.9 ns after phi1e, latest at the lowest input. The plates float on 200 fF each.
-- strobe rises (2.76 ns after phi1e at slow_cold, 1.39 ns at fast_cold): the StrongARM evaluates. The kickback only moves the floating plates and gates and never reaches the input, the taps or the other comparators.
+- strobe rises (+2.65 ns at slow_cold, +1.27 ns at fast_cold, stage_sine of 47c9d7b): the StrongARM evaluates. The kickback only moves the floating plates and gates and never reaches the input, the taps or the other comparators.
 - The first side to fall sets its SR latch through a NOR buffer, which also locks the other side out. ready rises and pulls the StrongARM back to reset. phi2 then resets the gates, at least 1.3 ns after the last decision at slow_cold and 0.94 ns at fast_cold.
 
 ## Sizing
@@ -89,6 +89,17 @@ The nominal run is `signoff sim signoff/stage.toml comparator_threshold --corner
 | typ | plate switches | 21.37 | -0.83 | 0 | 0.625 | 0.811 |
 | slow_hot | plate switches | 20.95 | -1.15 | 19.55 | 0.730 | 1.362 |
 | fast_cold | plate switches | 23.38 | -0.67 | 21.37 | 0.721 | 1.049 |
+
+The rows above come from the bench's first version: 8 cycles in 17 conversions at reltol 1e-4, with the lag taken against the input at phi1e, and the clock generator before phi1 moved. The bench now takes the lag against the sample that the MDAC holds (its fitted sampling delay, 0.30 to 0.83 ns before phi1e), converts 7 cycles in 15 conversions at reltol 1e-3, and phi1 falls two gates after phi1e, 0.12 to 0.28 ns, in place of four gates and an RC (the note on the stage_sine time step, the README). On commit 47c9d7b, whose stage_sine figures the sign-off run of dd9f129 repeats:
+
+| corner | tracking_error_mv (limit 25.75) | plate_lag_ns | sampling_delay_ns | decision_error_mv | peak_residue_vref | code_error_lsb |
+|---|---|---|---|---|---|---|
+| typ | 21.89 | -0.94 | -0.45 | 14.71 | 0.623 | 0.740 |
+| slow_hot | 25.01 | -1.51 | -0.83 | 16.70 | 0.442 | 0.839 |
+| slow_cold | 23.98 | -1.44 | -0.79 | 16.38 | 0.441 | 1.233 |
+| fast_cold | 22.84 | -0.71 | -0.30 | 13.95 | 0.627 | 1.130 |
+
+With phi1 four gates and an RC after phi1e the same bench read 32.9 mV at slow_cold (plate lag -2.06 ns), and with the RC removed 27.2 mV (-1.67 ns).
 
 The lag is now negative: the plates open 1.3 to 1.9 ns after the MDAC's sampling instant (phi1e) and track within 0.1 ns, so the comparators see a slightly newer input than the MDAC holds. At +-Vref/4, where the sine is steepest, that skew gives 10 to 17 mV; at +-3Vref/4 the pedestal gives 9.5 mV (slow_cold) to 17 mV (fast_cold), which sets the fast_cold figure.
 
