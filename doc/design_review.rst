@@ -398,9 +398,10 @@ the logic's tests, and the record against the files.
        80 minutes expected on 2 cores.
      - moderate
      - stage_sine runs 15 conversions at reltol 1e-3, comparator_threshold runs at reltol 1e-3 (a 1 mV
-       step on 6 of 16 thresholds), and the model's threshold search starts where the plate pedestal
-       puts the thresholds (6 rounds in place of 14). The README gives the range of the runs measured,
-       with the 2-core figure measured on b7d1fd9.
+       step on 6 of 16 thresholds), the model's threshold search starts where the plate pedestal
+       puts the thresholds (6 rounds in place of 14), and peak_residue warms up one cycle in place of
+       two, with the same figures. The README gives the runs measured, with the 2-core figure
+       measured on b7d1fd9. CI_RESULT
      - The CPU table in the README, from the whole ``.ci/run`` in a fresh clone.
 
 Review of the boosted comparator plates, the clock stage and stage_sine

@@ -137,6 +137,6 @@ Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for
 
 The MDAC core is drawn by `layout/mdac_core.py` with gdstk from the kit's PCells: a common-centroid array of 102 units in a dummy ring with shielded bottom-plate tracks, summing nodes drawn as mirror images, and the input pair, second-stage drivers and output loads interdigitated with dummies (the note on the layout). Magic's netlist of it, with each transistor's fingers merged back into one device, stands in for the core in every bench of both configurations.
 
-The benches are plain ngspice decks in `benches/`. The measurement code in `measure/` turns their records into the residue error, the code error through an ideal backend and the peak residue; `tests/` holds its tests. Design failures and their fixes are kept in `doc/notes/`, and `doc/design_review.rst` lists the review findings and what covers each. `doc/crossings.md` has each block's shortest bench at the crossings of the corners that the specification's ranges allow. The two crossings of passives against transistors need corners of their own, in `crossings/stage_crossings.toml`, which stays outside `signoff/` so that CI does not run it.
+The benches are plain ngspice decks in `benches/`. stage_ramp converts a staircase over the five regions, and stage_sine a full-scale sine near Nyquist whose decisions, plate tracking and clock edges it reads at every conversion. The measurement code in `measure/` turns their records into the residue error, the code error through an ideal backend, the peak residue and the comparators' tracking; `tests/` holds its tests. Design failures and their fixes are kept in `doc/notes/`, and `doc/design_review.rst` lists the review findings and what covers each. `doc/crossings.md` has each block's shortest bench at the crossings of the corners that the specification's ranges allow. The two crossings of passives against transistors need corners of their own, in `crossings/stage_crossings.toml`, which stays outside `signoff/` so that CI does not run it.
 
 The calibration logic is synthesisable SystemVerilog in `rtl/`, its self-checking bench and its Icarus reset test are in `tb/` (the note on the calibration logic), and `flow/` takes it through the kit's stock OpenROAD flow with one script (`flow/run.sh`). The real-number model of the stage, its ideal 12-bit backend and the record top that carries the long records are in `model/` (the note on the stage model). `model/parameters.py` measures the model's parameters on the transistors at each corner: the capacitors and the summing node's parasitics on the extracted core, the OTA's gain over the swing, the comparator thresholds, a .noise estimate, and a short whole-stage run whose stage gain the model must match (the note on the model parameters). `model/bench.py` then runs 2^23 conversions through the model and the calibration logic in Verilator, and `measure/spectrum.py` reads SNDR and SFDR from the last 2^14 words.
