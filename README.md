@@ -69,7 +69,7 @@ The residues of the stage_ramp run at typ of the sign-off run of 594d1b6 on the 
 
 ![Measured residues on the ideal shifted transfer, stage_ramp at typ, extracted core](doc/residue_transfer.png)
 
-The residues of the stage_sine run at slow_cold of the same sign-off run against the sample that the MDAC holds (extracted core, drawn by `doc/plot_sine.py`). The point near +3Vref/4 lies 16 mV past the nominal threshold: the pedestal moved that threshold out, and the comparators see the input 1.44 ns after the MDAC's sample.
+The residues of the stage_sine run at slow_cold of the same sign-off run against the sample that the MDAC holds (extracted core, drawn by `doc/plot_sine.py`). The point near +3Vref/4 lies about 16 mV past the nominal threshold: the pedestal moved that threshold out, and the comparators see the input 1.44 ns after the MDAC's sample.
 
 ![stage_sine at slow_cold: residues against the held input on the ideal shifted transfer, extracted core](doc/sine_transfer.png)
 

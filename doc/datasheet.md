@@ -63,7 +63,7 @@ R is the backend word with LSB Vref/2048 over +-Vref. Dout saturates at -2048 an
 
 ## Timing
 
-The edges below are measured in the whole stage on a full-scale sine (stage_sine, the sign-off run of RUNCOMMIT, extracted core): each is the latest over the 15 conversions, read by interpolation at half supply, from the clk edge at the stage's pin that starts it.
+The edges below are measured in the whole stage on a full-scale sine (stage_sine, the sign-off run of 594d1b6, extracted core): each is the latest over the 15 conversions, read by interpolation at half supply, from the clk edge at the stage's pin that starts it.
 
 | edge | from | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -79,46 +79,59 @@ The comparator plates stop tracking as the boosted gates fall after phi1, so the
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` in a fresh clone of commit 16fec16 (the sign-off run of 16fec16: 23 min 16 s on 8 cores, 146 CPU-minutes of user time, SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the stage, whose open rows are the two bootstrap_stress rows). The source says what was simulated: "extracted core" means the MDAC core as Magic extracts it from its layout with every other block on its schematic; "model" means the real-number model with parameters measured on those transistors at the same corner. The worst case over the corners or samples is given.
+Every figure below comes from one whole `.ci/run` in a fresh clone of commit 594d1b6 (the sign-off run of 594d1b6: 28 min 51 s on 8 cores, 180 CPU-minutes of user time, SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the stage, whose open rows are the two bootstrap_stress rows). The source says what was simulated: "extracted core" means the MDAC core as Magic extracts it from its layout with every other block on its schematic; "model" means the real-number model with parameters measured on those transistors at the same corner. The worst case over the corners or samples is given.
 
 | row | limit | worst | margin | where | source | bench |
 |---|---|---|---|---|---|---|
-| function_typ: code error through an ideal backend with D_comp and PN removed | 2 LSB | 0.40 LSB | 1.60 LSB | typ | extracted core | stage_ramp |
-| function: the same at every corner | 2 LSB | 0.49 LSB | 1.51 LSB | slow_cold | extracted core | stage_ramp |
-| residue_error against the ideal shifted transfer | 0.5 mV | 0.161 mV | 0.339 mV | slow_cold | extracted core | stage_ramp |
-| peak_residue with Vref/8 PN, 20 mismatch samples | 0.8 Vref | 0.686 Vref | 0.114 Vref | typ, sample 2 | extracted core | peak_residue |
-| pn_wide_peak with 3Vref/16 PN (stretch) | 1.0 Vref | 0.744 Vref | 0.256 Vref | typ, sample 2 | extracted core | peak_residue |
-| threshold sigma, -3Vref/4, -Vref/4, +Vref/4, +3Vref/4, 30 samples | 10 mV | 4.54, 4.68, 4.45, 4.72 mV | 5.28 mV | typ | schematic | comparator_threshold |
-| power at 10 MS/s, bench clock and reference excluded | 2.5 mW | 0.559 mW | 1.94 mW | typ | extracted core | stage_ramp |
-| phase_margin of the amplify-phase loop with the next-stage load | 60 deg | 73.7 deg | 13.7 deg | slow_cold | extracted core | ota_loop |
-| cm_phase_margin | 45 deg | 81.5 deg | 36.5 deg | slow_hot | extracted core | ota_loop |
+| function_typ: code error through an ideal backend with D_comp and PN removed | 2 LSB | 0.43 LSB | 1.57 LSB | typ | extracted core | stage_ramp |
+| function: the same at every corner | 2 LSB | 0.59 LSB | 1.41 LSB | slow_cold | extracted core | stage_ramp |
+| residue_error against the ideal shifted transfer | 0.5 mV | 0.205 mV | 0.295 mV | slow_cold | extracted core | stage_ramp |
+| peak_residue with Vref/8 PN, 20 mismatch samples | 0.8 Vref | 0.712 Vref | 0.088 Vref | typ, sample 5 | extracted core | peak_residue |
+| pn_wide_peak with 3Vref/16 PN (stretch) | 1.0 Vref | 0.770 Vref | 0.230 Vref | typ, sample 5 | extracted core | peak_residue |
+| threshold sigma, -3Vref/4, -Vref/4, +Vref/4, +3Vref/4, 30 samples | 10 mV | 3.61, 4.29, 3.97, 3.95 mV | 5.71 mV | typ | schematic | comparator_threshold |
+| sine_peak_residue (own row), -0.5 dBFS sine at 4.667 MHz with PN | 0.8 Vref | 0.627 Vref | 0.173 Vref | fast_cold | extracted core | stage_sine |
+| sine_code_error (own row) | 2 LSB | 1.23 LSB | 0.77 LSB | slow_cold | extracted core | stage_sine |
+| sine_tracking_error (own row) | 25.75 mV | 25.0 mV | 0.74 mV | slow_hot | extracted core | stage_sine |
+| power at 10 MS/s, bench clock and reference excluded | 2.5 mW | 0.629 mW | 1.87 mW | typ | extracted core | stage_ramp |
+| phase_margin of the amplify-phase loop with the next-stage load | 60 deg | 73.2 deg | 13.2 deg | fast_cold | extracted core | ota_loop |
+| cm_phase_margin | 45 deg | 81.4 deg | 36.4 deg | slow_hot | extracted core | ota_loop |
 | startup_time, 1 us and 100 us supply ramps | 5 us | 0.86 us | 4.14 us | slow_hot | schematic | bias_startup |
 | startup_current | 2 uA | 14.0 uA | 12.0 uA | slow_cold | schematic | bias_startup |
-| sndr, -0.5 dBFS tone near 1 MHz, 1% gain error, after calibration, noise an estimate | 60 dB | 63.09 dB | 3.09 dB | slow_hot | model | model |
-| gcal: g_cal against the true gain after 2^23 conversions, seed 1 | 0.2% | 0.0342% | 0.166% | fast_cold | model | model |
-| model_gain: the model's stage gain against the transistors' | 0.1% | 0.0402% | 0.060% | fast_cold | model and extracted core | model |
+| sndr, -0.5 dBFS tone near 1 MHz, 1% gain error, after calibration, noise an estimate | 60 dB | 63.14 dB | 3.14 dB | slow_hot | model | model |
+| gcal: g_cal against the true gain after 2^23 conversions, seed 1 | 0.2% | 0.022% | 0.178% | slow_hot | model | model |
+| model_gain: the model's stage gain against the transistors' | 0.1% | 0.055% | 0.045% | slow_cold | model and extracted core | model |
 | sfdr_mismatch with each sample's capacitors (stretch), 10 samples | 75 dB | 68.3 dB, not met | -6.7 dB | typ, sample 2 | model | model_mismatch |
-| logic_bench: failed checks of cal_bench | 0 | 0 of 102 | | nominal parameters | model and RTL | cal_bench (Verilator) |
+| logic_bench: failed checks of cal_bench | 0 | 0 of 106 | | nominal parameters | model and RTL | cal_bench (Verilator) |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | RTL | cal_reset (Icarus) |
-| setup and hold slack, slow corner, 5% derate | 0 ns | 44.43 ns, 0.310 ns | | slow Liberty | routed logic | cal_flow |
-| setup and hold slack, fast corner, 5% derate | 0 ns | 44.65 ns, 0.099 ns | | fast Liberty | routed logic | cal_flow |
+| logic_reset_registers (own row): unknown register bits after reset | 0 | 0 | | | RTL | cal_reset (Icarus) |
+| setup and hold slack, slow corner, 5% derate | 0 ns | 44.43 ns, 0.288 ns | | slow Liberty | routed logic | cal_flow |
+| setup and hold slack, fast corner, 5% derate | 0 ns | 44.65 ns, 0.094 ns | | fast Liberty | routed logic | cal_flow |
 | route_violations | 0 | 0 | | | routed logic | cal_flow |
-| bootstrap_stress, the project's own row | 1.32 V | 1.3599 V, not met (signoff sim, fourth attempt) | -0.040 V | slow_cold | schematic, extracted core | bootstrap_stress |
-| bootstrap_stress at slow_cold and 1.32 V, own row | 1.32 V | 1.3548 V, not met (signoff sim, fourth attempt) | -0.035 V | slow_cold, 1.32 V | schematic, extracted core | bootstrap_stress |
+| bootstrap_stress, the project's own row | 1.32 V | 1.3667 V, not met | -0.047 V | fast_cold | schematic, extracted core | bootstrap_stress |
+| bootstrap_stress at slow_cold and 1.32 V, own row | 1.32 V | 1.3669 V, not met | -0.047 V | slow_cold, 1.32 V | schematic, extracted core | bootstrap_stress |
 | DRC and LVS of the drawn core | 0 errors, match | 0 errors, match; antenna and density rules not run, and this configuration simulates no mismatch | | | layout | signoff/mdac_core.toml |
 
 The model rows at each corner:
 
 | corner | sndr_db | sfdr_db | gcal_error_pct | gain_match_pct | stage gain, transistors | stage gain, model |
 |---|---|---|---|---|---|---|
-| typ | 63.43 | 85.84 | -0.0305 | 0.0051 | 0.999740 | 0.999791 |
-| slow_hot | 63.09 | 85.52 | -0.0322 | 0.0258 | 0.999981 | 0.999723 |
-| slow_cold | 63.83 | 85.64 | -0.0328 | 0.0375 | 1.000212 | 0.999837 |
-| fast_cold | 63.39 | 85.14 | -0.0342 | 0.0402 | 1.000199 | 0.999797 |
+| typ | 63.49 | 93.00 | -0.0002 | 0.0087 | 0.999878 | 0.999791 |
+| slow_hot | 63.14 | 92.34 | 0.0220 | 0.0443 | 1.000166 | 0.999723 |
+| slow_cold | 63.90 | 93.39 | 0.0086 | 0.0550 | 1.000386 | 0.999837 |
+| fast_cold | 63.46 | 92.88 | 0.0031 | 0.0504 | 1.000300 | 0.999796 |
 
-The sfdr_mismatch samples read 76.4, 68.3, 74.8, 92.5, 92.8, 77.1, 76.7, 74.1, 78.5 and 79.9 dB, with SNDR from 59.96 to 63.48 dB. The plan's foreground measurement of the D, S and PN steps, which would serve this stretch row, is not built: the stage has no input that forces its sub-DAC and shift codes. The background calibration alone references g_cal to Cpn/Cf, so the mismatch of Cs, Csh and Cpn against Cf stays in the output as steps at the region edges. Each mismatch sample of the model takes its own capacitors and OTA gain, but the ladder's ideal thresholds and the sampled noise at thermal equilibrium, not that sample's thresholds and noise.
+stage_sine at each corner (its own rows, the clock edges in the timing table above):
 
-The four planted faults of the stage configuration were caught in that run: the bias start-up branch left unconnected (startup_time and startup_current), the decoder's PN outputs wired in the wrong order (model_gain), and the calibration reading the previous conversion's P (logic_bench). The drawn core's configuration caught its planted layout fault (the input gates cut off their summing stems) in LVS.
+| corner | sine_peak_residue (Vref) | sine_code_error (LSB) | sine_tracking_error (mV) | plate lag (ns) | decisions against the held sample (mV) | residue error after gain and delay (mV) |
+|---|---|---|---|---|---|---|
+| typ | 0.623 | 0.740 | 21.89 | -0.94 | 14.7 | 0.277 |
+| slow_hot | 0.442 | 0.839 | 25.01 | -1.51 | 16.7 | 0.415 |
+| slow_cold | 0.441 | 1.233 | 23.98 | -1.44 | 16.4 | 0.499 |
+| fast_cold | 0.627 | 1.130 | 22.84 | -0.71 | 13.9 | 0.457 |
+
+The sfdr_mismatch samples read 76.4, 68.3, 74.8, 92.4, 92.8, 77.1, 76.7, 74.1, 78.5 and 79.8 dB, with SNDR from 59.97 to 63.49 dB. The plan's foreground measurement of the D, S and PN steps, which would serve this stretch row, is not built: the stage has no input that forces its sub-DAC and shift codes. The background calibration alone references g_cal to Cpn/Cf, so the mismatch of Cs, Csh and Cpn against Cf stays in the output as steps at the region edges. Each mismatch sample of the model takes its own capacitors and OTA gain, but the ladder's ideal thresholds and the sampled noise at thermal equilibrium, not that sample's thresholds and noise.
+
+The six planted faults of the stage configuration were caught in that run: the bias start-up branch left unconnected (startup_time and startup_current), the decoder's PN outputs wired in the wrong order (model_gain), the calibration reading the previous conversion's P (logic_bench), and the step counter without its reset (logic_reset and logic_reset_registers). The drawn core's configuration caught its planted layout fault (the input gates cut off their summing stems) in LVS.
 
 ## Noise
 
@@ -126,14 +139,14 @@ The noise is an estimate from .noise, because ngspice's devices are silent in tr
 
 | corner | sampled, at the residue (uV) | amplify phase (uV) | total at the residue (uV) | input-referred (uV) |
 |---|---|---|---|---|
-| typ | 249.4 | 332.4 | 415.6 | 207.8 |
-| slow_hot | 263.9 | 344.5 | 433.9 | 217.0 |
-| slow_cold | 236.8 | 314.4 | 393.6 | 196.8 |
-| fast_cold | 245.3 | 336.7 | 416.6 | 208.3 |
+| typ | 249.4 | 331.2 | 414.6 | 207.4 |
+| slow_hot | 263.9 | 343.0 | 432.8 | 216.5 |
+| slow_cold | 236.9 | 313.0 | 392.5 | 196.3 |
+| fast_cold | 245.3 | 335.6 | 415.7 | 207.9 |
 
 - The sampled part agrees with its thermal-equilibrium value, sqrt(2 k T Ctot)/Cf times the closed-loop gain, within 6% at every corner.
 - At typ, the OTA's input pair gives 167 uV a side at the residue, its first-stage NMOS loads 91 uV, and the top-plate switches 153 uV a side in the track phase.
-- The input-referred noise is 197 to 217 uV, over the plan's 177 uV for the stage alone (190 uV with an ideal backend's 70 uV). The model's 12-bit backend adds its own quantisation, and the SNDR row is still met with 3.1 dB to spare.
+- The input-referred noise is 196 to 217 uV, over the plan's 177 uV for the stage alone (190 uV with an ideal backend's 70 uV). The model's 12-bit backend adds its own quantisation, and the SNDR row is still met with 3.1 dB to spare (sign-off run of 594d1b6).
 
 ## Calibration
 
@@ -145,12 +158,12 @@ with m_r the running mean of the region, k_r a power of two near the region's in
 
 | figure | value | run | source |
 |---|---|---|---|
-| g_cal error after 2^23 conversions, seed 1 | -0.031% to -0.034% over the four corners | sign-off run of 16fec16 | model |
-| g_cal error over 30 seeds, typ parameters of that run | mean -0.005%, sigma 0.041%, largest +0.090% | `make gcal-seeds PARAMETERS=.../model/typ/parameters.txt` | model |
-| cal_bench | 0 of 102 checks failed | sign-off run of 16fec16 | model and RTL, nominal parameters |
-| cal_reset | 0 unknown output bits over 457 samples | sign-off run of 16fec16 | RTL in Icarus |
-| cells after the stock flow | 5,988 (73,920 um2) | sign-off run of 16fec16 | routed logic |
-| slack at 10 MHz, 5% derate | setup 44.43 / 44.65 ns, hold 0.310 / 0.099 ns (slow / fast) | sign-off run of 16fec16 | routed logic |
+| g_cal error after 2^23 conversions, seed 1 | -0.0002% to +0.022% over the four corners | sign-off run of 594d1b6 | model |
+| g_cal error over 30 seeds, typ parameters of the sign-off run of 16fec16 | mean -0.005%, sigma 0.041%, largest +0.090% | `make gcal-seeds PARAMETERS=.../model/typ/parameters.txt` | model |
+| cal_bench | 0 of 106 checks failed | sign-off run of 594d1b6 | model and RTL, nominal parameters |
+| cal_reset | 0 unknown output bits and 0 unknown register bits over 457 samples | sign-off run of 594d1b6 | RTL in Icarus |
+| cells after the stock flow | 5,988 (73,920 um2), before the bit scans carried unknown bits; not read again | sign-off run of 16fec16 | routed logic |
+| slack at 10 MHz, 5% derate | setup 44.43 / 44.65 ns, hold 0.288 / 0.094 ns (slow / fast) | sign-off run of 594d1b6 | routed logic |
 
 The 30-seed spread is 4.9 times inside the 0.2% row at one sigma. Every seed runs the same parameters with another noise sequence and another starting phase of the tone.
 
@@ -158,26 +171,31 @@ The 30-seed spread is 4.9 times inside the 0.2% row at one sigma. Every seed run
 
 | block | area (um2) | how it was found |
 |---|---|---|
-| mdac_core: OTA, capacitor array, switches | 31,914 (205.7 x 155.1 um bounding box) | the drawn layout |
+| mdac_core: OTA, capacitor array, switches | 32,213 (205.7 x 156.6 um bounding box) | the drawn layout |
 | ladder | 11,062 | estimated |
 | bias | 8,859 | estimated |
-| comparator, 4 | 5,041 | estimated |
-| bootstrap, 2 | 2,230 | estimated |
+| comparator, 4 | 4,955 | estimated |
+| bootstrap, 2, with the comparator plate switches | 2,316 | estimated |
 | stage switches and supply decoupling | 2,984 | estimated |
-| clockgen | 1,079 | estimated |
+| clockgen | 1,235 | estimated |
 | decoder | 639 | estimated |
-| analog stage in all | about 63,800, the core drawn and the rest estimated | |
+| analog stage in all | about 64,300, the core drawn and the rest estimated | |
 | calibration logic | 73,920 in cells, 237,408 in its die at 36% utilisation | the stock flow's routed database |
 
 `doc/area.py` estimates each schematic block from its devices: W (L + 0.6 um) for each transistor with a floor of 2.7 um2, the plate plus 0.6 um for each MIM capacitor, 1.5 times the body of each rppd, and the kit's own area for each standard cell, all divided by a utilisation of 0.5 for wiring and spacing. These are estimates, not layouts. The core is 42% over the plan's 150 x 150 um.
 
 ## Plots
 
-Residues of the stage_ramp run at typ on the ideal shifted transfer (sign-off run of 16fec16, extracted core, `doc/plot_transfer.py`):
+Residues of the stage_ramp run at typ on the ideal shifted transfer (sign-off run of 594d1b6, extracted core, `doc/plot_transfer.py`):
 
 ![Residue transfer](residue_transfer.png)
 
-Output spectrum after calibration, 2^14 words at the end of a 2^23-conversion record with the gain 1% low (model with the typ parameters of the sign-off run of 16fec16, seed 1, `make model-plots`):
+Residues of the stage_sine run at slow_cold against the sample that the MDAC holds (sign-off run of 594d1b6, extracted core, `doc/plot_sine.py`):
+
+![Sine transfer](sine_transfer.png)
+
+
+Output spectrum after calibration, 2^14 words at the end of a 2^23-conversion record with the gain 1% low (model with the typ parameters of the sign-off run of 594d1b6, seed 1, `make model-plots`):
 
 ![Spectrum after calibration](model_spectrum.png)
 
