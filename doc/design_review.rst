@@ -401,7 +401,8 @@ the logic's tests, and the record against the files.
        step on 6 of 16 thresholds), the model's threshold search starts where the plate pedestal
        puts the thresholds (6 rounds in place of 14), and peak_residue warms up one cycle in place of
        two, with the same figures. The README gives the runs measured, with the 2-core figure
-       measured on b7d1fd9. CI_RESULT
+       measured on b7d1fd9. Not met: the sign-off run of 594d1b6 took 28 min 51 s and 180
+       CPU-minutes, and the run of dd9f129 before it 25 min 47 s and 158.
      - The CPU table in the README, from the whole ``.ci/run`` in a fresh clone.
 
 Review of the boosted comparator plates, the clock stage and stage_sine

@@ -77,8 +77,9 @@ The n side reads the same within 0.02 in the ratio. Over both sides and every le
 | typ, 4 samples, sigma | 5.83 | 4.19 | 4.35 | 6.78 | |
 | typ, 30 samples, sigma, transmission gates (16fec16) | 4.54 | 4.68 | 4.45 | 4.72 | |
 | typ, model bench's threshold_trial, 0.25 mV steps | -13.9 | -4.9 | 4.9 | 13.9 | |
+| typ, 30 samples, sigma (sign-off run of 594d1b6, reltol 1e-3) | 3.61 | 4.29 | 3.97 | 3.95 | |
 
-The nominal run is `signoff sim signoff/stage.toml comparator_threshold --corner typ --samples 0 -j 1`, the samples `--samples 4`, and the model row `signoff sim signoff/stage.toml model --corner typ -j 1` (6 rounds, 42.6 s of CPU; sndr 63.48 dB, gcal 0.0067%, model_gain 0.0067%). The thresholds move outward by 3.6% of their level, the plate switches' pedestal. Four samples say little about the sigma; the 30 samples that CI runs were not run here. decision_ns runs from the falling clk edge to ready, for the slowest trial 0.5 to 1.5 mV from the threshold, and grew with the later strobe. The bench also prints phi2_after_decision_ns, the least time from any comparator's ready to phi2 over all trials: 0.79 to 0.91 ns at typ.
+The nominal run is `signoff sim signoff/stage.toml comparator_threshold --corner typ --samples 0 -j 1`, the samples `--samples 4`, and the model row `signoff sim signoff/stage.toml model --corner typ -j 1` (6 rounds, 42.6 s of CPU; sndr 63.48 dB, gcal 0.0067%, model_gain 0.0067%). The thresholds move outward by 3.6% of their level, the plate switches' pedestal. Four samples say little about the sigma; the 30 samples of the sign-off run of 594d1b6 read 3.61 to 4.29 mV. decision_ns runs from the falling clk edge to ready, for the slowest trial 0.5 to 1.5 mV from the threshold, and grew with the later strobe. The bench also prints phi2_after_decision_ns, the least time from any comparator's ready to phi2 over all trials: 0.79 to 0.91 ns at typ.
 
 **Whole stage.** stage_sine converts a -0.5 dBFS 4.706 MHz sine, 8 cycles in 17 conversions, and fits each comparator's plate difference at the strobe as vin times (1 + gain error) plus an offset, less its lag times the input's slope at phi1e; tracking_error_mv is the largest error this leaves at a comparator's own threshold. Each run is `signoff sim signoff/stage.toml stage_sine --corner C -j 1`. The previous comparator ran on a scratch copy of eec4590 with the same bench (plate nets renamed), and its tracking figure is recomputed with the gain term.
 
