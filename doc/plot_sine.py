@@ -4,15 +4,9 @@ import argparse
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from doc.plot_transfer import THRESHOLDS, ideal_curve
+from doc.plot_transfer import plot_residues
 from measure.stage_ramp import decisions
 from measure.stage_sine import COLUMNS, evaluate, fit_gain_and_delay
 from measure.transfer import read_records
@@ -33,22 +27,9 @@ def main():
                                   records["reference"])
     held = records["vin"] + delay * records["slope"]
 
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for sign, style in ((1, "tab:blue"), (-1, "tab:orange")):
-        vin, residue = ideal_curve(sign)
-        axes.plot(vin, residue, color=style, linewidth=1, label=f"ideal, P = {sign:+d}")
-        chosen = pn == sign
-        axes.plot(held[chosen], records["residue"][chosen], "o", color=style, markersize=4, label=f"measured, P = {sign:+d}")
-    for threshold in THRESHOLDS:
-        axes.axvline(threshold, color="0.8", linewidth=0.8)
-    axes.set_xlabel("differential input held by the MDAC (V)")
-    axes.set_ylabel("differential residue (V)")
-    axes.set_title(f"{args.title}\ncode error {figures['code_error_lsb']:.2f} LSB, tracking {figures['tracking_error_mv']:.1f} mV, "
-                   f"plate lag {figures['plate_lag_ns']:.2f} ns", fontsize=8)
-    axes.legend(fontsize=7, loc="upper left")
-    axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(args.out)
+    plot_residues(held, records["residue"], pn, "differential input held by the MDAC (V)",
+                  f"{args.title}\ncode error {figures['code_error_lsb']:.2f} LSB, tracking {figures['tracking_error_mv']:.1f} mV, "
+                  f"plate lag {figures['plate_lag_ns']:.2f} ns", args.out)
     print(f"wrote {args.out}")
 
 

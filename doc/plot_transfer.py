@@ -25,6 +25,25 @@ def ideal_curve(pn, vref=0.5):
     return vin, ideal_residue(vin, dac, shift, pn, 1 / 8, vref)
 
 
+def plot_residues(inputs, residues, pn, xlabel, title, out):
+    """Measured residues of each PN sign over the ideal shifted transfer, written to out."""
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for sign, style in ((1, "tab:blue"), (-1, "tab:orange")):
+        vin, residue = ideal_curve(sign)
+        axes.plot(vin, residue, color=style, linewidth=1, label=f"ideal, P = {sign:+d}")
+        chosen = pn == sign
+        axes.plot(inputs[chosen], residues[chosen], "o", color=style, markersize=4, label=f"measured, P = {sign:+d}")
+    for threshold in THRESHOLDS:
+        axes.axvline(threshold, color="0.8", linewidth=0.8)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel("differential residue (V)")
+    axes.set_title(title, fontsize=8)
+    axes.legend(fontsize=7, loc="upper left")
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="stage_ramp run folder holding conversions.txt")
@@ -37,22 +56,8 @@ def main():
     figures = evaluate(records, args.vdd)
     pn = 2 * logic(records["pn"], args.vdd) - 1
 
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for sign, style in ((1, "tab:blue"), (-1, "tab:orange")):
-        vin, residue = ideal_curve(sign)
-        axes.plot(vin, residue, color=style, linewidth=1, label=f"ideal, P = {sign:+d}")
-        chosen = pn == sign
-        axes.plot(records["vin"][chosen], records["residue"][chosen], "o", color=style, markersize=4,
-                  label=f"measured, P = {sign:+d}")
-    for threshold in THRESHOLDS:
-        axes.axvline(threshold, color="0.8", linewidth=0.8)
-    axes.set_xlabel("differential input (V)")
-    axes.set_ylabel("differential residue (V)")
-    axes.set_title(f"{args.title}: residue error {figures['residue_error_mv']:.3f} mV", fontsize=9)
-    axes.legend(fontsize=7, loc="upper left")
-    axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(args.out)
+    plot_residues(records["vin"], records["residue"], pn, "differential input (V)",
+                  f"{args.title}: residue error {figures['residue_error_mv']:.3f} mV", args.out)
     print(f"wrote {args.out}")
 
 
