@@ -30,14 +30,13 @@ FIGURES = ("peak_residue_vref", "decision_error_mv", "tracking_error_mv", "plate
            "sampling_delay_ns", "stage_gain")
 
 
-def decision_error(vin, thermometer, vref):
+def decision_error(vin, rows, vref):
     """Largest distance (V) by which the input lay beyond a threshold that its comparator decided against.
 
-    thermometer holds one row of t0..t3 for each conversion; the thresholds are in units of each
-    conversion's vref.
+    rows holds the t0..t3 bits of each conversion; the thresholds are in units of each conversion's vref.
     """
     vin = np.asarray(vin, dtype=float)
-    bits = np.asarray(thermometer, dtype=int)
+    bits = np.asarray(rows, dtype=int)
     thresholds = np.outer(np.asarray(vref, dtype=float) * np.ones(vin.size), THRESHOLDS)
     if bits.shape != thresholds.shape:
         raise MeasurementError(f"need t0..t3 for each of {vin.size} conversions, got shape {bits.shape}")
