@@ -28,7 +28,7 @@ xphi1_pass_p phi1_raw vss phi1_pass vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.2
 * STROBE AND CLEAR
 * The clear pulse runs from phi1e falling to phi1 falling. The strobe waits an RC delay after phi1 falls,
 * so the clear pulse has ended and the boosted gates have opened every comparator plate when it rises.
-* The gates fall slowest at slow_cold at the lowest input, up to 1.8 ns after phi1e.
+* The gates fall slowest at slow_cold at the lowest input.
 xclear_gate clear_b phi1e_raw_b phi1 vdd vss sg13g2_nand2_1
 xclear_drive clear clear_b vdd vss sg13g2_inv_2 ; four SR latches
 xstrobe_resistor phi1_b strobe_rc vss rppd w=0.5u l=15u b=0 ; 8 kohm
