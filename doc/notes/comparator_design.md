@@ -104,7 +104,7 @@ With phi1 four gates and an RC after phi1e the same bench read 32.9 mV at slow_c
 
 The lag is now negative: the plates open 1.3 to 1.9 ns after the MDAC's sampling instant (phi1e) and track within 0.1 ns, so the comparators see a slightly newer input than the MDAC holds. At +-Vref/4, where the sine is steepest, that skew gives 10 to 17 mV; at +-3Vref/4 the pedestal gives 9.5 mV (slow_cold) to 17 mV (fast_cold), which sets the fast_cold figure.
 
-**Strobe.** `signoff sim design/plate_study/plate_study.toml strobe_timing --corner C` converts the same sine on the whole stage and reads, for each conversion and side, when the boosted gate falls through vin + Vt and when the strobe passes half supply, both by interpolation (the note on the strobe while the plates tracked). The strobe follows the last plate switch by 0.88 ns at slow_cold and 0.27 ns at fast_cold.
+**Strobe.** `signoff sim design/plate_study/plate_study.toml strobe_timing --corner C` converts the same sine on the whole stage and reads, for each conversion and side, when the boosted gate falls through vin + Vt and when the strobe passes half supply, both by interpolation (the note on the strobe while the plates tracked). The strobe follows the last plate switch by 0.88 ns at slow_cold and 0.27 ns at fast_cold. Those runs came before phi1 moved to two gates after phi1e and before the split phi1 drivers; the study was not run again on the final clock generator, where the strobe and the boosted gates both follow phi1.
 
 ## Limits
 
