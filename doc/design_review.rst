@@ -495,3 +495,9 @@ specification and the changed plan alone, with the reviewer's own ngspice runs o
        first-order RC of changing resistance need not match. The plate study measures the time
        constant itself: 0.5 to 11 ns over 0.3 to 0.9 V at slow_cold for the old gate.
      - ``make plate-study``.
+   * - 51
+     - Neither the datasheet nor the README named the next-stage load; with a full-size copy of this
+       stage as the load, residue_error and function fail at slow_cold.
+     - minor
+     - The ports tables state the 0.5 pF a side load.
+     - The datasheet and the README.

@@ -39,7 +39,7 @@ The rows below are the specification's and the project's own, with the worst cas
 | sine_peak_residue, own row: -0.5 dBFS sine at 4.667 MHz with PN | 0.8 Vref | 0.627 Vref | fast_cold | extracted core | stage_sine, four corners |
 | sine_code_error, own row: the same sine through an ideal backend | 2 LSB | 1.23 LSB | slow_cold | extracted core | stage_sine, four corners |
 | sine_tracking_error, own row: comparator plate tracking against the sample the MDAC holds | 25.75 mV | 25.0 mV | slow_hot | extracted core | stage_sine, four corners |
-| phase_margin, amplify-phase loop with next-stage load | 60 deg | 73.2 deg | fast_cold | extracted core | ota_loop, four corners |
+| phase_margin, amplify-phase loop with the 0.5 pF a side next-stage load | 60 deg | 73.2 deg | fast_cold | extracted core | ota_loop, four corners |
 | cm_phase_margin | 45 deg | 81.4 deg | slow_hot | extracted core | ota_loop, four corners |
 | startup_time, 1 us and 100 us supply ramps | 5 us | 0.86 us | slow_hot | schematic | bias_startup, four corners |
 | startup_current | 2 uA | 14.0 uA | slow_cold | schematic | bias_startup, four corners |
@@ -81,7 +81,7 @@ The residues of the stage_sine run at slow_cold of the same sign-off run against
 | clk | in | 0 / vdd | 10 MHz; high is the track phase |
 | vrefp, vrefn, vcm | in | 0.85, 0.35, 0.6 V | bench reference; the ladder draws 62.5 uA |
 | pn, pn_en, pn_wide | in | logic | PN bit, PN on, 3Vref/16 mode; registered at the falling clk edge, launched by the calibration on the rising edge |
-| voutp, voutn | out | vcm +- 0.16 V | residue, held until phi2e falls |
+| voutp, voutn | out | vcm +- 0.16 V | residue, held until phi2e falls. Every row was measured with a half-scaled next stage, 0.5 pF a side sampled through a bootstrapped switch (bootstrap_stress hangs the 0.5 pF on the outputs directly). With a full-size copy of this stage as the load, the residue_error and function rows fail at slow_cold and the phase margin falls under 60 deg. |
 | phi2e | out | logic | the next stage samples the residue on its falling edge, at the rising clk edge |
 | t0, t1, t2, t3 | out | logic | comparator thermometer (-3Vref/4, -Vref/4, +Vref/4, +3Vref/4), cleared at the sampling edge and valid from the decision to the next sampling edge |
 | vdd, vss | supply | 1.08 to 1.32 V | |

@@ -42,7 +42,7 @@ R is the backend word with LSB Vref/2048 over +-Vref. Dout saturates at -2048 an
 | clk | in | 0 / vdd | 10 MHz, high is the track phase |
 | vrefp, vrefn, vcm | in | 0.85, 0.35, 0.6 V | reference; the ladder draws 62.5 uA |
 | pn, pn_en, pn_wide | in | logic | PN bit, PN on, 3Vref/16 mode, registered at the falling clk edge |
-| voutp, voutn | out | vcm +- 0.16 V | residue, held until phi2e falls |
+| voutp, voutn | out | vcm +- 0.16 V | residue, held until phi2e falls. Every row was measured with a half-scaled next stage, 0.5 pF a side sampled through a bootstrapped switch (bootstrap_stress hangs the 0.5 pF on the outputs directly). With a full-size copy of this stage as the load, the residue_error and function rows fail at slow_cold and the phase margin falls under 60 deg. |
 | phi2e | out | logic | the next stage samples the residue on its falling edge |
 | t0, t1, t2, t3 | out | logic | thermometer of the -3Vref/4, -Vref/4, +Vref/4 and +3Vref/4 comparators |
 | vdd, vss | supply | 1.08 to 1.32 V | |
@@ -93,7 +93,7 @@ Every figure below comes from one whole `.ci/run` in a fresh clone of commit 594
 | sine_code_error (own row) | 2 LSB | 1.23 LSB | 0.77 LSB | slow_cold | extracted core | stage_sine |
 | sine_tracking_error (own row) | 25.75 mV | 25.0 mV | 0.74 mV | slow_hot | extracted core | stage_sine |
 | power at 10 MS/s, bench clock and reference excluded | 2.5 mW | 0.629 mW | 1.87 mW | typ | extracted core | stage_ramp |
-| phase_margin of the amplify-phase loop with the next-stage load | 60 deg | 73.2 deg | 13.2 deg | fast_cold | extracted core | ota_loop |
+| phase_margin of the amplify-phase loop with the 0.5 pF a side next-stage load | 60 deg | 73.2 deg | 13.2 deg | fast_cold | extracted core | ota_loop |
 | cm_phase_margin | 45 deg | 81.4 deg | 36.4 deg | slow_hot | extracted core | ota_loop |
 | startup_time, 1 us and 100 us supply ramps | 5 us | 0.86 us | 4.14 us | slow_hot | schematic | bias_startup |
 | startup_current | 2 uA | 14.0 uA | 12.0 uA | slow_cold | schematic | bias_startup |
