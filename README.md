@@ -81,7 +81,7 @@ The residues of the stage_sine run at slow_cold of the same sign-off run against
 | clk | in | 0 / vdd | 10 MHz; high is the track phase |
 | vrefp, vrefn, vcm | in | 0.85, 0.35, 0.6 V | bench reference; the ladder draws 62.5 uA |
 | pn, pn_en, pn_wide | in | logic | PN bit, PN on, 3Vref/16 mode; registered at the falling clk edge, launched by the calibration on the rising edge |
-| voutp, voutn | out | vcm +- 0.16 V | residue, held until phi2e falls. Every row was measured with a half-scaled next stage, 0.5 pF a side sampled through a bootstrapped switch (bootstrap_stress hangs the 0.5 pF on the outputs directly). With a full-size copy of this stage as the load, the residue_error and function rows fail at slow_cold and the phase margin falls under 60 deg. |
+| voutp, voutn | out | vcm +- 0.16 V | residue, held until phi2e falls. The rows from benches that drive these outputs, and the model's, were measured with a half-scaled next stage, 0.5 pF a side sampled through a bootstrapped switch (bootstrap_stress hangs the 0.5 pF on the outputs directly). With a full-size copy of this stage as the load, the residue_error and function rows fail at slow_cold and the phase margin falls under 60 deg. |
 | phi2e | out | logic | the next stage samples the residue on its falling edge, at the rising clk edge |
 | t0, t1, t2, t3 | out | logic | comparator thermometer (-3Vref/4, -Vref/4, +Vref/4, +3Vref/4), cleared at the sampling edge and valid from the decision to the next sampling edge |
 | vdd, vss | supply | 1.08 to 1.32 V | |

@@ -42,7 +42,7 @@ R is the backend word with LSB Vref/2048 over +-Vref. Dout saturates at -2048 an
 | clk | in | 0 / vdd | 10 MHz, high is the track phase |
 | vrefp, vrefn, vcm | in | 0.85, 0.35, 0.6 V | reference; the ladder draws 62.5 uA |
 | pn, pn_en, pn_wide | in | logic | PN bit, PN on, 3Vref/16 mode, registered at the falling clk edge |
-| voutp, voutn | out | vcm +- 0.16 V | residue, held until phi2e falls. Every row was measured with a half-scaled next stage, 0.5 pF a side sampled through a bootstrapped switch (bootstrap_stress hangs the 0.5 pF on the outputs directly). With a full-size copy of this stage as the load, the residue_error and function rows fail at slow_cold and the phase margin falls under 60 deg. |
+| voutp, voutn | out | vcm +- 0.16 V | residue, held until phi2e falls. The rows from benches that drive these outputs, and the model's, were measured with a half-scaled next stage, 0.5 pF a side sampled through a bootstrapped switch (bootstrap_stress hangs the 0.5 pF on the outputs directly). With a full-size copy of this stage as the load, the residue_error and function rows fail at slow_cold and the phase margin falls under 60 deg. |
 | phi2e | out | logic | the next stage samples the residue on its falling edge |
 | t0, t1, t2, t3 | out | logic | thermometer of the -3Vref/4, -Vref/4, +Vref/4 and +3Vref/4 comparators |
 | vdd, vss | supply | 1.08 to 1.32 V | |
